@@ -12,7 +12,7 @@ VENV := build/venv
 VPYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist setup test pytest signoff demo review clean
+.PHONY: all netlist setup test pytest signoff demo review crossings clean
 
 all: netlist
 
@@ -48,19 +48,28 @@ test: setup netlist
 	  echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  exit $$status
 
-# Block benches behind the design review table, outside CI: one run per bench and corner
+# Block benches, one run per bench and corner, each in its own folder; make -j4 runs them
+# side by side. A run that fails leaves no result file, so make stops with an error.
+build/blocks/%.txt: netlist
+	@mkdir -p $(@D)
+	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	  $(PYTHON) -m hoofold.spice benches/blocks/$$bench.sp --corner $$corner --dir build/blocks/$* > $@.part \
+	  && mv $@.part $@ && sed "s/^/$* /" $@
+
+# Benches behind the design review table, outside CI
 REVIEW_RUNS := chain_linearity@tt chain_linearity@slow chain_linearity@cold chain_linearity@fast \
   chain_step@slow track_hold_tau@slow track_hold_tau@cold track_hold_hd3@tt track_hold_hd3@slow \
   preamp1_tail@cold folder_cm@slow folder_cm@cold
 
-review: netlist
-	@mkdir -p build/review
-	@set -o pipefail; for run in $(REVIEW_RUNS); do \
-	  bench=$${run%@*}; corner=$${run#*@}; \
-	  echo "== $$bench at $$corner"; \
-	  $(PYTHON) -m hoofold.spice benches/blocks/$$bench.sp --corner $$corner --dir build/review/$$bench-$$corner \
-	    | tee build/review/$$bench-$$corner.txt || echo "$$bench at $$corner FAILED"; \
-	done
+review: $(patsubst %,build/blocks/%.txt,$(REVIEW_RUNS))
+
+# Each block's shortest bench at slow and cold as in CI, and at the crossings that the
+# supply and temperature ranges allow and CI does not run (CROSSINGS in hoofold/spice.py)
+CROSSING_BENCHES := ref_ladder_taps clock_gen_phases preamp1_tail track_hold_tau chain_linearity \
+  folder_cm interp_ring_tau comparator_speed
+CROSSING_CORNERS := slow cold fast_hot_low slow_bcs fast_wcs
+
+crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/blocks/$(bench)@$(corner).txt))
 
 # Trim at typical, then convert a short sine on the whole core.
 demo: setup netlist

@@ -21,6 +21,17 @@ LSB = 12.5e-3
 PREAMPS = 8
 WARMUP_CYCLES = 3
 
+# Integration of every converter transient. Gear with reltol 2e-3 and a 200 ps step limit
+# took half the CPU of reltol 1e-3 and 40 ps on a whole ramp at cold and gave the same
+# codes (doc/cost.rst). The trapezoidal rule is not used: it moved the worst DNL of that
+# ramp and stopped at slow with a timestep too small.
+INTEGRATION = "method=gear reltol=2e-3"
+TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
+
+
+def tran(stop):
+    return f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_MAX_STEP}"
+
 
 def tap_mv(k):
     """Ideal threshold of preamp Pk."""
@@ -55,7 +66,7 @@ class Setup:
         self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n' for name in ("hoofold_core.spice", "comparator_load.spice"))
 
     def deck(self, title, body):
-        return f"* {title}\n{self.includes}.options method=gear klu rshunt=1e12\n{body}\n.end\n"
+        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt=1e12\n{body}\n.end\n"
 
 
 def stimulus(setup, top, ramp=None):
@@ -182,7 +193,7 @@ def timing_vectors():
 
 
 def start_transient():
-    return ["stop when time > $&edge", f"tran 5p {FIRST_EDGE + 400 * PERIOD} 0 40p"]
+    return ["stop when time > $&edge", tran(FIRST_EDGE + 400 * PERIOD)]
 
 
 def searches(setup):
@@ -289,11 +300,9 @@ def bisection_loop(setup, k, steps):
 
 
 def bisection_control(setup, k):
-    """Bisection of the trimmed crossing of Pk through the external path, around its tap pair
-    level. The input changes during track, after the previous decision is out, so each step
-    takes one cycle. The crossing is taken as the held difference at the preamp inputs, so the
-    sampling pedestal of the external path, a gain and offset of the whole converter, is not
-    counted as preamp error."""
+    """Bisection of the trimmed crossing of Pk at the converter's input, through the external
+    path, around its tap pair level. The input changes during track, after the previous decision
+    is out, so each step takes one cycle. The held difference at the crossing is kept as well."""
     window = lambda bounds: [f"let low = ($tap_p{k} + {bounds[0]})/1000", f"let high = ($tap_p{k} + {bounds[1]})/1000",
                              "let first_low = low", "let first_high = high", "let held_low = 0", "let held_high = 0"]
     lines = [f"* bisection of P{k}"] + window(NEAR_WINDOW_MV) + bisection_loop(setup, k, NEAR_STEPS)
@@ -321,23 +330,25 @@ def residual(setup):
     text = spice.run(deck, setup.folder / "residual", "residual", minutes=60)
     found = spice.figures(text)
     codes, flags = parse_search(text)
-    errors, untrimmed = [], []
+    errors, held, untrimmed = [], [], []
     for k in range(PREAMPS):
         for name in (f"held_crossing_p{k}", f"input_crossing_p{k}", f"untrimmed_crossing_p{k}", f"tap_p{k}", f"unbracketed_p{k}"):
             if name not in found:
                 raise SpiceError(f"the residual run printed no {name}")
-        errors.append(found[f"held_crossing_p{k}"] - found[f"tap_p{k}"])
+        errors.append(found[f"input_crossing_p{k}"] - found[f"tap_p{k}"])
+        held.append(found[f"held_crossing_p{k}"] - found[f"tap_p{k}"])
         untrimmed.append(found[f"untrimmed_crossing_p{k}"] - found[f"tap_p{k}"])
     figures = {f"trim_code_p{k}": codes[k] for k in range(PREAMPS)}
     figures |= {f"error_p{k}_mv": errors[k] for k in range(PREAMPS)}
     figures |= {f"untrimmed_p{k}_mv": untrimmed[k] for k in range(PREAMPS)}
     figures |= {f"tap_error_p{k}_mv": found[f"tap_p{k}"] - tap_mv(k) for k in range(PREAMPS)}
-    figures |= {f"input_error_p{k}_mv": found[f"input_crossing_p{k}"] - found[f"tap_p{k}"] for k in range(PREAMPS)}
+    figures |= {f"held_error_p{k}_mv": held[k] for k in range(PREAMPS)}
     unbracketed = [k for k in range(PREAMPS) if found[f"unbracketed_p{k}"] > 0]
     if unbracketed:
         raise SpiceError("the crossing of " + ", ".join(f"P{k}" for k in unbracketed) + " lies outside the widest bisection window")
     figures |= {"saturated_preamps": sum(flags),
                 "max_error_mv": float(np.max(np.abs(errors))),
+                "max_held_error_mv": float(np.max(np.abs(held))),
                 "untrimmed_rms_mv": float(np.sqrt(np.mean(np.square(untrimmed))))}
     return figures
 
@@ -386,27 +397,28 @@ OVER_RANGE_LSB = 2
 READ_AFTER_SAMPLE = PERIOD + 0.5e-9
 
 
-def convert(setup, codes, source, count, folder, title):
+def convert(setup, codes, source, count, folder, title, saves=(), measures=()):
     """Run the whole converter for count samples after the warm-up, with the input source given,
-    and return the fine and coarse bits of each sample."""
+    and return the fine and coarse bits of each sample. Extra nodes and measure lines give the
+    figures returned with the bits."""
     begin = FIRST_EDGE + WARMUP_CYCLES * PERIOD
     end = begin + (count + 1) * PERIOD
     body = stimulus(setup, "hoofold_core", source)
-    body += "\n.save " + " ".join(f"v(fine{i})" for i in range(32)) + " v(coarse)\n"
+    body += "\n.save " + " ".join([f"v(fine{i})" for i in range(32)] + ["v(coarse)", *saves]) + "\n"
     control = ["set noaskquit"]
     for k in range(PREAMPS):
         control += fixed_code_alters(k, codes[k], setup.vdd)
-    control += [f"tran 5p {end:.4e} 0 40p",
+    control += [tran(end), *measures,
                 "wrdata bits.txt " + " ".join(f"v(fine{i})" for i in range(32)) + " v(coarse)"]
     deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    spice.run(deck, folder, "convert", minutes=60)
+    figures = spice.figures(spice.run(deck, folder, "convert", minutes=60))
     table = np.loadtxt(folder / "bits.txt", ndmin=2)
     time, values = table[:, 0], table[:, 1::2]
     if values.shape[1] != 33:
         raise SpiceError(f"{folder / 'bits.txt'} holds {values.shape[1]} signals, not 33")
     reads = begin + np.arange(count) * PERIOD + READ_AFTER_SAMPLE
     bits = np.array([np.interp(reads, time, values[:, column]) > setup.vdd / 2 for column in range(33)]).T.astype(np.uint8)
-    return bits[:, :32], bits[:, 32]
+    return bits[:, :32], bits[:, 32], figures
 
 
 def ramp_part(setup, codes, first, count, name):
@@ -417,7 +429,7 @@ def ramp_part(setup, codes, first, count, name):
     end = begin + (count + 1) * PERIOD
     value = lambda time: (start + step * (first + (time - begin) / PERIOD)) / 2
     source = f"pwl(0 {value(0):.6f} {end:.4e} {value(end):.6f})"
-    fine, coarse = convert(setup, codes, source, count, setup.folder / name, f"250 MS/s ramp, samples {first} to {first + count - 1}")
+    fine, coarse, _ = convert(setup, codes, source, count, setup.folder / name, f"250 MS/s ramp, samples {first} to {first + count - 1}")
     return 2e3 * value(begin + np.arange(count) * PERIOD), fine, coarse
 
 
@@ -461,7 +473,7 @@ def power(setup):
     control = ["set noaskquit"]
     for k in range(PREAMPS):
         control += fixed_code_alters(k, 8, setup.vdd)
-    control += [f"tran 5p {stop:.4e} 0 40p",
+    control += [tran(stop),
                 f"meas tran analog_current avg i(vdda) from={start:.4e} to={stop:.4e}",
                 f"meas tran digital_current avg i(vddd) from={start:.4e} to={stop:.4e}",
                 f"let supply_power = -1000*{setup.vdd}*(analog_current + digital_current)",

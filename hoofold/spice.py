@@ -25,13 +25,23 @@ def pdk_root():
     return Path(root)
 
 
+# Crossings that the supply and temperature ranges allow and CI does not run. The block
+# benches run at them outside CI (make crossings).
+CROSSINGS = {
+    "fast_hot_low": {"process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "slow_bcs": {"process": "ss", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "fast_wcs": {"process": "ff", "vdd": 1.32, "temp": 0, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+
+
 def corners():
-    """The corners of the specification, by name."""
+    """The corners of the specification by name, then the crossings run outside CI."""
     try:
         table = tomllib.loads(LIMITS.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SpiceError(f"cannot read the corners from {LIMITS}: {error}") from None
-    return {entry["name"]: entry for entry in table.get("corner", [])}
+    found = {entry["name"]: entry for entry in table.get("corner", [])}
+    return found | {name: {"name": name} | entry for name, entry in CROSSINGS.items()}
 
 
 def corner_header(name, seed=None):
