@@ -12,7 +12,7 @@ VENV := build/venv
 VPYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist setup test pytest signoff demo review clean
+.PHONY: all netlist setup test pytest signoff demo review clean layout
 
 all: netlist
 
@@ -26,6 +26,17 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line, see build/netlist/$*.log"; rm -f $@; exit 1; }
+
+# Drawn trim_preamp from its Magic script
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SCRIPT := layout/trim_preamp.tcl
+
+layout: build/layout/trim_preamp.gds
+
+build/layout/trim_preamp.gds: $(LAYOUT_SCRIPT)
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(LAYOUT_SCRIPT) > build/layout/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
 
 # Python environment for the model, the benches and the tests
 setup: $(VENV)/done

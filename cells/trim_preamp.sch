@@ -41,14 +41,6 @@ T {3 k: gain 1.1, pole 205 ps into the folder} 900 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1280 240 0 0 {name=R2 w=1u l=11.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1280 210 0 1 {name=l14 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 1280 270 0 1 {name=l15 sig_type=std_logic lab=OUTN}
-C {sg13g2_pr/cap_cpara.sym} 1600 240 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 210 0 1 {name=l16 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 1600 270 0 1 {name=l17 sig_type=std_logic lab=VSS}
-T {route to folder} 1540 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 460 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {devices/lab_pin.sym} 0 430 0 1 {name=l18 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 0 490 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {route to folder} -60 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 460 0 0 {name=M10 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 430 0 1 {name=l20 sig_type=std_logic lab=bit0}
 C {devices/lab_pin.sym} 300 460 0 0 {name=l21 sig_type=std_logic lab=VBD}
