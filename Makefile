@@ -34,7 +34,7 @@ LAYOUT_SCRIPT := layout/trim_preamp.tcl
 layout: build/layout/trim_preamp.gds
 
 build/layout/trim_preamp.gds: $(LAYOUT_SCRIPT)
-	@mkdir -p $(@D)
+	@mkdir -p $(@D) && rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(LAYOUT_SCRIPT) > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
 

@@ -202,8 +202,9 @@ substrate_strip $tail_vss -41.5 41.5
 set pair_w 2.0
 set pair_l 0.9
 set pair_pitch 2.2
-set pair_low_top [expr {[ty tail_gate VBN] + 0.8 + 3 * $pitch}]
-channel pair_low {OUTP OUTN tail VSS} $pair_low_top
+# OUTN keeps one free track from the tie strip, so both outputs see the same neighbours
+set pair_low_top [expr {[ty tail_gate VBN] + 0.8 + 4 * $pitch}]
+channel pair_low {OUTP tail OUTN free VSS} $pair_low_top
 set pair_y [expr {$pair_low_top + 0.5 + 0.275 + $pair_w / 2}]
 channel pair_gate {INP INN} [expr {$pair_y + $pair_w / 2 + 0.205 + 0.45 + $pitch}]
 set pair_units {{VSS VSS VSS} {OUTN tail INP} {OUTP tail INN} {OUTP tail INN} {OUTN tail INP} {VSS VSS VSS}}
@@ -247,7 +248,7 @@ set switch_w 0.5
 set switch_l 0.13
 set switch_pitch 1.4
 set switch_low_top [expr {max($vdda_y, [ty pair_gate INP]) + 0.8 + 6 * $pitch}]
-channel switch_low {OUTP OUTN bit0 bit1 bit2 bit3 VSS} $switch_low_top
+channel switch_low {bit0 OUTP bit1 bit2 OUTN bit3 VSS} $switch_low_top
 set switch_y [expr {$switch_low_top + 0.5 + 0.275 + $switch_w / 2}]
 channel switch_gate {D3_B D3 D2_B D2 D1_B D1 D0_B D0} [expr {$switch_y + $switch_w / 2 + 0.205 + 0.45 + 7 * $pitch}]
 set i -3.5
@@ -312,7 +313,7 @@ foreach x {-2.2 2.2} {
     trunk tail $x [list [ty tail_low tail] [ty pair_low tail]]
 }
 trunk OUTP -6.8 [list [ty pair_low OUTP] [ty switch_low OUTP]]
-trunk OUTN -7.6 [list [ty pair_low OUTN] [ty switch_low OUTN]]
+trunk OUTN -8.4 [list [ty pair_low OUTN] [ty switch_low OUTN]]
 foreach bit {0 1 2 3} x {-2.8 -0.7 0.7 2.8} {
     trunk bit$bit $x [list [ty switch_low bit$bit] [ty dac_low bit$bit]]
 }
@@ -336,10 +337,10 @@ dict for {key value} $trunks {
     }
 }
 
-# Port stubs that reach the cell's left edge
+# Code, bias and supply lines reach the cell's left edge; the signal ports are
+# labelled where they are, to keep their wiring short.
 set edge -47.0
-foreach {channel net} {pair_gate INP pair_gate INN switch_gate D0 switch_gate D1 switch_gate D2 switch_gate D3 \
-                       tail_gate VBN dac_gate VBD res_top VDDA switch_low OUTP switch_low OUTN} {
+foreach {channel net} {switch_gate D0 switch_gate D1 switch_gate D2 switch_gate D3 tail_gate VBN dac_gate VBD res_top VDDA} {
     tap $net $channel $edge
 }
 foreach y [list $tail_vss $pair_vss $switch_vss $dac_vss] channel {tail_low pair_low switch_low dac_low} {
@@ -362,7 +363,8 @@ proc port_label {net layer x y index} {
 set index 1
 foreach {channel net} {pair_gate INP pair_gate INN switch_low OUTP switch_low OUTN switch_gate D0 switch_gate D1 \
                        switch_gate D2 switch_gate D3 tail_gate VBN dac_gate VBD res_top VDDA} {
-    port_label $net metal2 [expr {$edge + 0.1}] [ty $channel $net] $index
+    set x [tcl::mathfunc::min {*}[dict get $tracks "$channel:$net"]]
+    port_label $net metal2 [expr {$x + 0.05}] [ty $channel $net] $index
     incr index
 }
 port_label VDDD metal1 [expr {$inverter_x + 0.3}] $vddd_y $index
