@@ -212,7 +212,7 @@ foreach terminals $pair_units i {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
     unit pair_unit $pair_w $pair_l [expr {$i * $pair_pitch}] $pair_y pair_low pair_gate {*}$terminals
 }
 set pair_vss [ty pair_low VSS]
-substrate_strip $pair_vss -17.0 8.0
+substrate_strip $pair_vss -17.0 19.8
 
 # Load resistors side by side with a dummy on each side; bottom ends on the
 # output tracks, top ends on VDDA
@@ -243,26 +243,31 @@ foreach x {-9.0 -11.0 -13.0 -15.0} net {VSS OUTN OUTP VSS} {
     tap VDDA res_top $x
 }
 
-# Steering switches, one pair per bit: M2k pulls OUTP when Dk is high, M3k pulls OUTN
+# Steering switches right of the pair, one pair per bit: M2k pulls OUTP when Dk is
+# high, M3k pulls OUTN. Their channel shares the pair's VSS, OUTP and OUTN tracks.
 set switch_w 0.5
 set switch_l 0.13
 set switch_pitch 1.4
-set switch_low_top [expr {max($vdda_y, [ty pair_gate INP]) + 0.8 + 6 * $pitch}]
-channel switch_low {bit0 OUTP bit1 bit2 OUTN bit3 VSS} $switch_low_top
+set switch_x 9.0
+set switch_low_top [expr {$pair_vss + 6 * $pitch}]
+channel switch_low {bit0 bit1 OUTP bit2 OUTN bit3 VSS} $switch_low_top
 set switch_y [expr {$switch_low_top + 0.5 + 0.275 + $switch_w / 2}]
 channel switch_gate {D3_B D3 D2_B D2 D1_B D1 D0_B D0} [expr {$switch_y + $switch_w / 2 + 0.205 + 0.45 + 7 * $pitch}]
-set i -3.5
+set i 0
 foreach bit {0 1 2 3} {
-    unit switch_unit $switch_w $switch_l [expr {$i * $switch_pitch}] $switch_y switch_low switch_gate OUTP bit$bit D$bit
+    unit switch_unit $switch_w $switch_l [expr {$switch_x + $i * $switch_pitch}] $switch_y switch_low switch_gate OUTP bit$bit D$bit
     set i [expr {$i + 1}]
-    unit switch_unit $switch_w $switch_l [expr {$i * $switch_pitch}] $switch_y switch_low switch_gate OUTN bit$bit D${bit}_B
+    unit switch_unit $switch_w $switch_l [expr {$switch_x + $i * $switch_pitch}] $switch_y switch_low switch_gate OUTN bit$bit D${bit}_B
     set i [expr {$i + 1}]
 }
 set switch_vss [ty switch_low VSS]
-substrate_strip $switch_vss -6.0 6.0
+foreach net {OUTP OUTN} {
+    tap $net pair_low 7.0
+    tap $net switch_low 7.0
+}
 
 # Inverters on the VSS track of the switches, abutted
-set inverter_x 9.0
+set inverter_x 21.5
 for {set bit 0} {$bit < 4} {incr bit} {
     set x [expr {$inverter_x + 1.44 * $bit}]
     place sg13g2_inv_1 $x $switch_vss
@@ -283,7 +288,7 @@ for {set bit 0} {$bit < 4} {incr bit} {
     }
 }
 set inverter_right [expr {$inverter_x + 4 * 1.44}]
-rect metal1 6.0 [expr {$switch_vss - 0.15}] $inverter_x [expr {$switch_vss + 0.15}]
+rect metal1 19.8 [expr {$switch_vss - 0.15}] $inverter_x [expr {$switch_vss + 0.15}]
 set vddd_y [expr {$switch_vss + 3.78}]
 
 # DAC units: slot s of 1 to 15 carries the bit of its trailing zero count, so every
@@ -291,7 +296,7 @@ set vddd_y [expr {$switch_vss + 3.78}]
 set dac_w 1.0
 set dac_l 4.0
 set dac_pitch 5.2
-set dac_low_top [expr {[ty switch_gate D3_B] + 0.8 + 4 * $pitch}]
+set dac_low_top [expr {max($vdda_y, [ty pair_gate INP], [ty switch_gate D3_B]) + 0.8 + 4 * $pitch}]
 channel dac_low {bit0 bit1 bit2 bit3 VSS} $dac_low_top
 set dac_y [expr {$dac_low_top + 0.5 + 0.275 + $dac_w / 2}]
 channel dac_gate {VBD} [expr {$dac_y + $dac_w / 2 + 0.205 + 0.45}]
@@ -312,9 +317,7 @@ substrate_strip $dac_vss -44.0 44.0
 foreach x {-2.2 2.2} {
     trunk tail $x [list [ty tail_low tail] [ty pair_low tail]]
 }
-trunk OUTP -6.8 [list [ty pair_low OUTP] [ty switch_low OUTP]]
-trunk OUTN -8.4 [list [ty pair_low OUTN] [ty switch_low OUTN]]
-foreach bit {0 1 2 3} x {-2.8 -0.7 0.7 2.8} {
+foreach bit {0 1 2 3} x {9.7 12.5 15.3 18.1} {
     trunk bit$bit $x [list [ty switch_low bit$bit] [ty dac_low bit$bit]]
 }
 foreach x [list -$vss_x $vss_x] {
@@ -337,11 +340,14 @@ dict for {key value} $trunks {
     }
 }
 
-# Code, bias and supply lines reach the cell's left edge; the signal ports are
-# labelled where they are, to keep their wiring short.
-set edge -47.0
-foreach {channel net} {switch_gate D0 switch_gate D1 switch_gate D2 switch_gate D3 tail_gate VBN dac_gate VBD res_top VDDA} {
-    tap $net $channel $edge
+# Bias and supply lines reach the cell's left edge and the code lines its right
+# edge; the signal ports are labelled where they are, to keep their wiring short.
+set edge 47.0
+foreach {channel net} {tail_gate VBN dac_gate VBD res_top VDDA} {
+    tap $net $channel -$edge
+}
+foreach net {D0 D1 D2 D3} {
+    tap $net switch_gate $edge
 }
 foreach y [list $tail_vss $pair_vss $switch_vss $dac_vss] channel {tail_low pair_low switch_low dac_low} {
     tap VSS $channel [expr {-$vss_x}]
