@@ -12,7 +12,7 @@ cd $out
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
-# Drawing helpers; every coordinate snaps to the 5 nm grid
+# Drawing helpers, snapped to the 5 nm grid
 
 proc snap {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -47,10 +47,6 @@ proc via2 {x y} {
 set tracks [dict create]
 set trunks [dict create]
 
-proc track_point {key x} {
-    global tracks
-    dict lappend tracks $key $x
-}
 
 proc trunk {net x ys} {
     global trunks
@@ -58,8 +54,8 @@ proc trunk {net x ys} {
 }
 
 proc tap {net channel x} {
-    global track_y
-    track_point "$channel:$net" $x
+    global tracks
+    dict lappend tracks "$channel:$net" $x
 }
 
 # Device cells from the kit's generators, one top contact so the drains and
@@ -90,7 +86,7 @@ proc gds_record {type data} {
 }
 
 proc gds_block {path cell layer half_width half_length} {
-    set date [binary format S12 {126 1 1 0 0 0 126 1 1 0 0 0}]
+    set date [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]
     set w [expr {round($half_width * 1000)}]
     set l [expr {round($half_length * 1000)}]
     set name $cell[expr {[string length $cell] % 2 ? "\0" : ""}]
@@ -116,8 +112,8 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [snap $x] [snap $y]
 }
 
-# Channel layout: below each row a set of tracks, the lowest one VSS over a
-# substrate tie strip; above it the gate tracks.
+# Each row has a channel of tracks below it, the lowest one VSS over a substrate
+# tie strip, and its gate tracks above it.
 set pitch 0.6
 set track_y [dict create]
 
@@ -135,8 +131,8 @@ proc ty {channel net} {
     return [dict get $track_y "$channel:$net"]
 }
 
-# A MOS unit at (x, yc) with width w and length l. drain, source and gate are
-# net names; each strap ends on its own track with a via.
+# A MOS unit at (x, yc) with width w and length l. Each of its drain, source and
+# gate straps ends on the track of its net with a via.
 proc unit {cell w l x yc lower upper drain source gate} {
     place $cell $x $yc
     set strap_bottom [expr {$yc - $w / 2 - 0.025}]
@@ -198,7 +194,7 @@ for {set i -12} {$i <= 12} {incr i} {
 set tail_vss [ty tail_low VSS]
 substrate_strip $tail_vss -41.5 41.5
 
-# Input pair ABBA with a dummy at each end; A is M1 (INP, OUTN), B is M2 (INN, OUTP)
+# Input pair as A B B A with a dummy at each end, where A is M1 (INP to OUTN) and B is M2
 set pair_w 2.0
 set pair_l 0.9
 set pair_pitch 2.2
@@ -287,7 +283,6 @@ for {set bit 0} {$bit < 4} {incr bit} {
         tap $net switch_gate $px
     }
 }
-set inverter_right [expr {$inverter_x + 4 * 1.44}]
 rect metal1 19.8 [expr {$switch_vss - 0.15}] $inverter_x [expr {$switch_vss + 0.15}]
 set vddd_y [expr {$switch_vss + 3.78}]
 
@@ -349,7 +344,7 @@ foreach {channel net} {tail_gate VBN dac_gate VBD res_top VDDA} {
 foreach net {D0 D1 D2 D3} {
     tap $net switch_gate $edge
 }
-foreach y [list $tail_vss $pair_vss $switch_vss $dac_vss] channel {tail_low pair_low switch_low dac_low} {
+foreach channel {tail_low pair_low switch_low dac_low} {
     tap VSS $channel [expr {-$vss_x}]
     tap VSS $channel $vss_x
 }
