@@ -12,7 +12,7 @@ VENV := build/venv
 VPYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist setup test pytest signoff demo review crossings clean layout
+.PHONY: all netlist setup test pytest signoff demo review crossings clean layout extract
 
 all: netlist
 
@@ -38,6 +38,11 @@ build/layout/trim_preamp.gds: $(LAYOUT_SCRIPT)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(LAYOUT_SCRIPT) > build/layout/magic.log 2>&1 < /dev/null
 	@test -s $@ || { echo "magic wrote no $@, see build/layout/magic.log"; exit 1; }
 
+# Extracted trim_preamp for benches run by hand (hoofold.spice and hoofold.bench take it
+# from build/extracted); signoff extracts its own.
+extract: layout netlist
+	signoff extract signoff/trim_preamp.toml trim_preamp
+
 # Python environment for the model, the benches and the tests
 setup: $(VENV)/done
 
@@ -49,13 +54,16 @@ $(VENV)/done: requirements.txt
 pytest: setup
 	$(VPYTHON) -m pytest -q tests
 
-signoff: setup netlist
-	signoff run signoff/hoofold.toml
+CONFIGS := signoff/hoofold.toml signoff/trim_preamp.toml
 
-# What CI runs. signoff's verdict decides, and the open items are printed after it.
-test: setup netlist
+signoff: setup netlist layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# What CI runs: every configuration whole. signoff's verdicts decide, and the open items
+# are printed after them.
+test: setup netlist layout
 	$(VPYTHON) -m pytest -q tests
-	signoff run signoff/hoofold.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
 	  echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  exit $$status
 
@@ -83,7 +91,7 @@ CROSSING_CORNERS := slow cold fast_hot_low slow_bcs fast_wcs
 crossings: $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/blocks/$(bench)@$(corner).txt))
 
 # Trim at typical, then convert a short sine on the whole core.
-demo: setup netlist
+demo: setup netlist extract
 	$(VPYTHON) -m hoofold.demo
 
 clean:

@@ -62,9 +62,14 @@ def corner_header(name, seed=None):
     return "\n".join(lines) + "\n"
 
 
+EXTRACTED = ROOT / "build" / "extracted"
+
+
 def cell_includes(cells=None):
-    """.include lines for the netlisted leaf cells."""
+    """.include lines for the leaf cells: the extraction of a drawn cell where make extract
+    has written one, else the schematic's netlist."""
     paths = sorted(NETLISTS.glob("*.spice")) if cells is None else [NETLISTS / f"{cell}.spice" for cell in cells]
+    paths = [EXTRACTED / path.name if (EXTRACTED / path.name).is_file() else path for path in paths]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise SpiceError(f"netlist missing (run make netlist): {', '.join(missing)}")

@@ -52,6 +52,28 @@ xtrim_p6 AP6P AP6N BP6P BP6N TRIM24 TRIM25 TRIM26 TRIM27 VBN VBD VDDA VDDD VSS t
 xtrim_p7 AP7P AP7N BP7P BP7N TRIM28 TRIM29 TRIM30 TRIM31 VBN VBD VDDA VDDD VSS trim_preamp
 xtrim_e1 AE1P AE1N BE1P BE1N VSS VSS VSS VDDD VBN VBD VDDA VDDD VSS trim_preamp
 
+* route from each trimmed preamp to its folder, 20 fF a side
+xwire_be0p BE0P VSS cparasitic c=20f
+xwire_be0n BE0N VSS cparasitic c=20f
+xwire_bp0p BP0P VSS cparasitic c=20f
+xwire_bp0n BP0N VSS cparasitic c=20f
+xwire_bp1p BP1P VSS cparasitic c=20f
+xwire_bp1n BP1N VSS cparasitic c=20f
+xwire_bp2p BP2P VSS cparasitic c=20f
+xwire_bp2n BP2N VSS cparasitic c=20f
+xwire_bp3p BP3P VSS cparasitic c=20f
+xwire_bp3n BP3N VSS cparasitic c=20f
+xwire_bp4p BP4P VSS cparasitic c=20f
+xwire_bp4n BP4N VSS cparasitic c=20f
+xwire_bp5p BP5P VSS cparasitic c=20f
+xwire_bp5n BP5N VSS cparasitic c=20f
+xwire_bp6p BP6P VSS cparasitic c=20f
+xwire_bp6n BP6N VSS cparasitic c=20f
+xwire_bp7p BP7P VSS cparasitic c=20f
+xwire_bp7n BP7N VSS cparasitic c=20f
+xwire_be1p BE1P VSS cparasitic c=20f
+xwire_be1n BE1N VSS cparasitic c=20f
+
 * folders; F3 crosses falling, rising, falling, so its outputs are swapped
 xfold0 BP0P BP0N BP4P BP4N BE1P BE1N TP0 TN0 VBN VDDA VSS folder
 xfold1 BP1P BP1N BP5P BP5N VSS VDDA TP8 TN8 VBN VDDA VSS folder
