@@ -72,8 +72,9 @@ test: setup netlist layout
 build/blocks/%.txt: netlist
 	@mkdir -p $(@D)
 	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
-	  $(PYTHON) -m hoofold.spice benches/blocks/$$bench.sp --corner $$corner --dir build/blocks/$* > $@.part \
-	  && mv $@.part $@ && sed "s/^/$* /" $@
+	  /usr/bin/time -f "cpu_s = %U" -o $@.cpu $(PYTHON) -m hoofold.spice benches/blocks/$$bench.sp \
+	    --corner $$corner --dir build/blocks/$* > $@.part \
+	  && cat $@.cpu >> $@.part && mv $@.part $@ && sed "s/^/$* /" $@
 
 # Benches behind the design review table, outside CI
 REVIEW_RUNS := chain_linearity@tt chain_linearity@slow chain_linearity@cold chain_linearity@fast \
