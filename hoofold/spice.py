@@ -96,7 +96,7 @@ def run(deck_text, folder, name="deck", minutes=30):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1", "ROOT": str(ROOT)}
     try:
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, stdout=stream,
