@@ -33,6 +33,12 @@ def tran(stop):
     return f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_MAX_STEP}"
 
 
+# DC sweeps step vdiff, half the differential input, by 1 mV. The chain is smooth on that
+# scale, and meas interpolates between points, so a crossing moves by well under 0.1 mV
+# against a 0.25 mV step, at a quarter of the operating points.
+DC_STEP = "1m"
+
+
 def tap_mv(k):
     """Ideal threshold of preamp Pk."""
     return -350.0 + 100.0 * k
@@ -266,7 +272,7 @@ def untrimmed_control(setup):
     for k in range(PREAMPS):
         node = observing_comparator(k)
         low, high = (tap_mv(k) - 25) / 2e3, (tap_mv(k) + 25) / 2e3
-        lines += [f"dc vdiff {low:.6f} {high:.6f} 0.5m",
+        lines += [f"dc vdiff {low:.6f} {high:.6f} {DC_STEP}",
                   f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
                   f"meas dc untrimmed_half_p{k} when difference=0",
                   f"let untrimmed_p{k} = 2000*untrimmed_half_p{k}",
@@ -366,7 +372,7 @@ def trim_range(setup):
         for code in RANGE_CODES:
             low, high = (tap_mv(k) - 50) / 2e3, (tap_mv(k) + 50) / 2e3
             control += fixed_code_alters(k, code, setup.vdd)
-            control += [f"dc vdiff {low:.6f} {high:.6f} 0.5m",
+            control += [f"dc vdiff {low:.6f} {high:.6f} {DC_STEP}",
                         f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
                         f"meas dc half_p{k}_c{code} when difference=0",
                         f"let crossing_p{k}_c{code} = 2000*half_p{k}_c{code}",

@@ -28,7 +28,7 @@ xwire_hn HN VSS cparasitic c=60f
 xwire_stb STB VSS cparasitic c=150f
 
 * first preamps
-xpre1_e0 HP HN TA0 TB0 AE0P AE0N VBN VDDA VSS preamp1
+xpre1_e0 HP HN TA0 TB0 AE0P AE0N VBN VDDA VSS preamp1_edge
 xpre1_p0 HP HN TA1 TB1 AP0P AP0N VBN VDDA VSS preamp1
 xpre1_p1 HP HN TA2 TB2 AP1P AP1N VBN VDDA VSS preamp1
 xpre1_p2 HP HN TA3 TB3 AP2P AP2N VBN VDDA VSS preamp1
@@ -37,7 +37,7 @@ xpre1_p4 HP HN TA5 TB5 AP4P AP4N VBN VDDA VSS preamp1
 xpre1_p5 HP HN TA6 TB6 AP5P AP5N VBN VDDA VSS preamp1
 xpre1_p6 HP HN TA7 TB7 AP6P AP6N VBN VDDA VSS preamp1
 xpre1_p7 HP HN TA8 TB8 AP7P AP7N VBN VDDA VSS preamp1
-xpre1_e1 HP HN TA9 TB9 AE1P AE1N VBN VDDA VSS preamp1
+xpre1_e1 HP HN TA9 TB9 AE1P AE1N VBN VDDA VSS preamp1_edge
 xpre1_coarse HP HN TC TC ACP ACN VBN VDDA VSS preamp1
 
 * trimmed second preamps, E0 and E1 at code 8
