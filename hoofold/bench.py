@@ -33,9 +33,9 @@ def tran(stop):
     return f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_MAX_STEP}"
 
 
-# DC sweeps step vdiff, half the differential input, by 1 mV. The chain is smooth on that
-# scale, and meas interpolates between points, so a crossing moves by well under 0.1 mV
-# against a 0.25 mV step, at a quarter of the operating points.
+# DC sweeps step vdiff, half the differential input, by 1 mV (2 mV at the input). The chain
+# is smooth on that scale and meas interpolates between points: the trim range at cold moved
+# by 0.002 mV against a 1 mV input step, at half the operating points.
 DC_STEP = "1m"
 
 
