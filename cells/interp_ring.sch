@@ -69,11 +69,13 @@ C {devices/iopin.sym} -400 -2440 0 0 {name=p62 lab=TN29}
 C {devices/iopin.sym} -400 -2480 0 0 {name=p63 lab=TN30}
 C {devices/iopin.sym} -400 -2520 0 0 {name=p64 lab=TN31}
 C {devices/iopin.sym} -400 -2560 0 0 {name=p65 lab=VSS}
-T {unit rsil 1u x 24u, about 174 ohm at tt: mid-segment time constant near 220 ps with 1 kohm folders} 0 -200 0 0 0.3 0.3 {}
+T {rsil 1u wide, each segment 192 um long in all (1.39 kohm at tt) as with eight 24 um units} 0 -250 0 0 0.3 0.3 {}
+T {Lengths graded from the front_static sweep at four corners: long next to a folder node and short mid-segment,
+because the folder outputs compress 100 mV from their crossings and pull the crossings to mid-segment} 0 -200 0 0 0.3 0.3 {}
 T {tap wire load 2 fF, about 20 um of wire to the comparator} 0 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=RTP0
 w=1e-6
-l=24e-6
+l=28.27e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -91,7 +93,7 @@ C {devices/lab_pin.sym} 100 -30 0 0 {name=l68 sig_type=std_logic lab=TP0}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=RTP1
 w=1e-6
-l=24e-6
+l=23.66e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -109,7 +111,7 @@ C {devices/lab_pin.sym} 300 -30 0 0 {name=l72 sig_type=std_logic lab=TP1}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=RTP2
 w=1e-6
-l=24e-6
+l=22.02e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -127,7 +129,7 @@ C {devices/lab_pin.sym} 500 -30 0 0 {name=l76 sig_type=std_logic lab=TP2}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=RTP3
 w=1e-6
-l=24e-6
+l=21.84e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -145,7 +147,7 @@ C {devices/lab_pin.sym} 700 -30 0 0 {name=l80 sig_type=std_logic lab=TP3}
 C {devices/lab_pin.sym} 700 30 0 0 {name=l81 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 800 0 0 0 {name=RTP4
 w=1e-6
-l=24e-6
+l=21.93e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -163,7 +165,7 @@ C {devices/lab_pin.sym} 900 -30 0 0 {name=l84 sig_type=std_logic lab=TP4}
 C {devices/lab_pin.sym} 900 30 0 0 {name=l85 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=RTP5
 w=1e-6
-l=24e-6
+l=22.44e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -181,7 +183,7 @@ C {devices/lab_pin.sym} 1100 -30 0 0 {name=l88 sig_type=std_logic lab=TP5}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l89 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 0 0 0 {name=RTP6
 w=1e-6
-l=24e-6
+l=24.89e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -199,7 +201,7 @@ C {devices/lab_pin.sym} 1300 -30 0 0 {name=l92 sig_type=std_logic lab=TP6}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l93 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1400 0 0 0 {name=RTP7
 w=1e-6
-l=24e-6
+l=26.93e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -217,7 +219,7 @@ C {devices/lab_pin.sym} 1500 -30 0 0 {name=l96 sig_type=std_logic lab=TP7}
 C {devices/lab_pin.sym} 1500 30 0 0 {name=l97 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RTP8
 w=1e-6
-l=24e-6
+l=29.31e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -235,7 +237,7 @@ C {devices/lab_pin.sym} 1700 -30 0 0 {name=l100 sig_type=std_logic lab=TP8}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l101 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1800 0 0 0 {name=RTP9
 w=1e-6
-l=24e-6
+l=24.48e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -253,7 +255,7 @@ C {devices/lab_pin.sym} 1900 -30 0 0 {name=l104 sig_type=std_logic lab=TP9}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=RTP10
 w=1e-6
-l=24e-6
+l=22.0e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -271,7 +273,7 @@ C {devices/lab_pin.sym} 2100 -30 0 0 {name=l108 sig_type=std_logic lab=TP10}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2200 0 0 0 {name=RTP11
 w=1e-6
-l=24e-6
+l=21.77e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -289,7 +291,7 @@ C {devices/lab_pin.sym} 2300 -30 0 0 {name=l112 sig_type=std_logic lab=TP11}
 C {devices/lab_pin.sym} 2300 30 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2400 0 0 0 {name=RTP12
 w=1e-6
-l=24e-6
+l=21.18e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -307,7 +309,7 @@ C {devices/lab_pin.sym} 2500 -30 0 0 {name=l116 sig_type=std_logic lab=TP12}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l117 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2600 0 0 0 {name=RTP13
 w=1e-6
-l=24e-6
+l=22.32e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -325,7 +327,7 @@ C {devices/lab_pin.sym} 2700 -30 0 0 {name=l120 sig_type=std_logic lab=TP13}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2800 0 0 0 {name=RTP14
 w=1e-6
-l=24e-6
+l=24.55e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -343,7 +345,7 @@ C {devices/lab_pin.sym} 2900 -30 0 0 {name=l124 sig_type=std_logic lab=TP14}
 C {devices/lab_pin.sym} 2900 30 0 0 {name=l125 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 3000 0 0 0 {name=RTP15
 w=1e-6
-l=24e-6
+l=26.36e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -361,7 +363,7 @@ C {devices/lab_pin.sym} 3100 -30 0 0 {name=l128 sig_type=std_logic lab=TP15}
 C {devices/lab_pin.sym} 3100 30 0 0 {name=l129 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 0 300 0 0 {name=RTP16
 w=1e-6
-l=24e-6
+l=29.87e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -379,7 +381,7 @@ C {devices/lab_pin.sym} 100 270 0 0 {name=l132 sig_type=std_logic lab=TP16}
 C {devices/lab_pin.sym} 100 330 0 0 {name=l133 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 200 300 0 0 {name=RTP17
 w=1e-6
-l=24e-6
+l=24.73e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -397,7 +399,7 @@ C {devices/lab_pin.sym} 300 270 0 0 {name=l136 sig_type=std_logic lab=TP17}
 C {devices/lab_pin.sym} 300 330 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 400 300 0 0 {name=RTP18
 w=1e-6
-l=24e-6
+l=22.42e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -415,7 +417,7 @@ C {devices/lab_pin.sym} 500 270 0 0 {name=l140 sig_type=std_logic lab=TP18}
 C {devices/lab_pin.sym} 500 330 0 0 {name=l141 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 600 300 0 0 {name=RTP19
 w=1e-6
-l=24e-6
+l=21.24e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -433,7 +435,7 @@ C {devices/lab_pin.sym} 700 270 0 0 {name=l144 sig_type=std_logic lab=TP19}
 C {devices/lab_pin.sym} 700 330 0 0 {name=l145 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RTP20
 w=1e-6
-l=24e-6
+l=21.27e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -451,7 +453,7 @@ C {devices/lab_pin.sym} 900 270 0 0 {name=l148 sig_type=std_logic lab=TP20}
 C {devices/lab_pin.sym} 900 330 0 0 {name=l149 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1000 300 0 0 {name=RTP21
 w=1e-6
-l=24e-6
+l=22.15e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -469,7 +471,7 @@ C {devices/lab_pin.sym} 1100 270 0 0 {name=l152 sig_type=std_logic lab=TP21}
 C {devices/lab_pin.sym} 1100 330 0 0 {name=l153 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 300 0 0 {name=RTP22
 w=1e-6
-l=24e-6
+l=24.34e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -487,7 +489,7 @@ C {devices/lab_pin.sym} 1300 270 0 0 {name=l156 sig_type=std_logic lab=TP22}
 C {devices/lab_pin.sym} 1300 330 0 0 {name=l157 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1400 300 0 0 {name=RTP23
 w=1e-6
-l=24e-6
+l=25.97e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -505,7 +507,7 @@ C {devices/lab_pin.sym} 1500 270 0 0 {name=l160 sig_type=std_logic lab=TP23}
 C {devices/lab_pin.sym} 1500 330 0 0 {name=l161 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1600 300 0 0 {name=RTP24
 w=1e-6
-l=24e-6
+l=28.43e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -523,7 +525,7 @@ C {devices/lab_pin.sym} 1700 270 0 0 {name=l164 sig_type=std_logic lab=TP24}
 C {devices/lab_pin.sym} 1700 330 0 0 {name=l165 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1800 300 0 0 {name=RTP25
 w=1e-6
-l=24e-6
+l=24.27e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -541,7 +543,7 @@ C {devices/lab_pin.sym} 1900 270 0 0 {name=l168 sig_type=std_logic lab=TP25}
 C {devices/lab_pin.sym} 1900 330 0 0 {name=l169 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2000 300 0 0 {name=RTP26
 w=1e-6
-l=24e-6
+l=20.69e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -559,7 +561,7 @@ C {devices/lab_pin.sym} 2100 270 0 0 {name=l172 sig_type=std_logic lab=TP26}
 C {devices/lab_pin.sym} 2100 330 0 0 {name=l173 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2200 300 0 0 {name=RTP27
 w=1e-6
-l=24e-6
+l=23.6e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -577,7 +579,7 @@ C {devices/lab_pin.sym} 2300 270 0 0 {name=l176 sig_type=std_logic lab=TP27}
 C {devices/lab_pin.sym} 2300 330 0 0 {name=l177 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2400 300 0 0 {name=RTP28
 w=1e-6
-l=24e-6
+l=21.65e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -595,7 +597,7 @@ C {devices/lab_pin.sym} 2500 270 0 0 {name=l180 sig_type=std_logic lab=TP28}
 C {devices/lab_pin.sym} 2500 330 0 0 {name=l181 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2600 300 0 0 {name=RTP29
 w=1e-6
-l=24e-6
+l=22.31e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -613,7 +615,7 @@ C {devices/lab_pin.sym} 2700 270 0 0 {name=l184 sig_type=std_logic lab=TP29}
 C {devices/lab_pin.sym} 2700 330 0 0 {name=l185 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2800 300 0 0 {name=RTP30
 w=1e-6
-l=24e-6
+l=24.83e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -631,7 +633,7 @@ C {devices/lab_pin.sym} 2900 270 0 0 {name=l188 sig_type=std_logic lab=TP30}
 C {devices/lab_pin.sym} 2900 330 0 0 {name=l189 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 3000 300 0 0 {name=RTP31
 w=1e-6
-l=24e-6
+l=26.2e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -649,7 +651,7 @@ C {devices/lab_pin.sym} 3100 270 0 0 {name=l192 sig_type=std_logic lab=TP31}
 C {devices/lab_pin.sym} 3100 330 0 0 {name=l193 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 0 600 0 0 {name=RTN0
 w=1e-6
-l=24e-6
+l=28.27e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -667,7 +669,7 @@ C {devices/lab_pin.sym} 100 570 0 0 {name=l196 sig_type=std_logic lab=TN0}
 C {devices/lab_pin.sym} 100 630 0 0 {name=l197 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 200 600 0 0 {name=RTN1
 w=1e-6
-l=24e-6
+l=23.66e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -685,7 +687,7 @@ C {devices/lab_pin.sym} 300 570 0 0 {name=l200 sig_type=std_logic lab=TN1}
 C {devices/lab_pin.sym} 300 630 0 0 {name=l201 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 400 600 0 0 {name=RTN2
 w=1e-6
-l=24e-6
+l=22.02e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -703,7 +705,7 @@ C {devices/lab_pin.sym} 500 570 0 0 {name=l204 sig_type=std_logic lab=TN2}
 C {devices/lab_pin.sym} 500 630 0 0 {name=l205 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 600 600 0 0 {name=RTN3
 w=1e-6
-l=24e-6
+l=21.84e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -721,7 +723,7 @@ C {devices/lab_pin.sym} 700 570 0 0 {name=l208 sig_type=std_logic lab=TN3}
 C {devices/lab_pin.sym} 700 630 0 0 {name=l209 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 800 600 0 0 {name=RTN4
 w=1e-6
-l=24e-6
+l=21.93e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -739,7 +741,7 @@ C {devices/lab_pin.sym} 900 570 0 0 {name=l212 sig_type=std_logic lab=TN4}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l213 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1000 600 0 0 {name=RTN5
 w=1e-6
-l=24e-6
+l=22.44e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -757,7 +759,7 @@ C {devices/lab_pin.sym} 1100 570 0 0 {name=l216 sig_type=std_logic lab=TN5}
 C {devices/lab_pin.sym} 1100 630 0 0 {name=l217 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 600 0 0 {name=RTN6
 w=1e-6
-l=24e-6
+l=24.89e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -775,7 +777,7 @@ C {devices/lab_pin.sym} 1300 570 0 0 {name=l220 sig_type=std_logic lab=TN6}
 C {devices/lab_pin.sym} 1300 630 0 0 {name=l221 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1400 600 0 0 {name=RTN7
 w=1e-6
-l=24e-6
+l=26.93e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -793,7 +795,7 @@ C {devices/lab_pin.sym} 1500 570 0 0 {name=l224 sig_type=std_logic lab=TN7}
 C {devices/lab_pin.sym} 1500 630 0 0 {name=l225 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1600 600 0 0 {name=RTN8
 w=1e-6
-l=24e-6
+l=29.31e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -811,7 +813,7 @@ C {devices/lab_pin.sym} 1700 570 0 0 {name=l228 sig_type=std_logic lab=TN8}
 C {devices/lab_pin.sym} 1700 630 0 0 {name=l229 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1800 600 0 0 {name=RTN9
 w=1e-6
-l=24e-6
+l=24.48e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -829,7 +831,7 @@ C {devices/lab_pin.sym} 1900 570 0 0 {name=l232 sig_type=std_logic lab=TN9}
 C {devices/lab_pin.sym} 1900 630 0 0 {name=l233 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2000 600 0 0 {name=RTN10
 w=1e-6
-l=24e-6
+l=22.0e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -847,7 +849,7 @@ C {devices/lab_pin.sym} 2100 570 0 0 {name=l236 sig_type=std_logic lab=TN10}
 C {devices/lab_pin.sym} 2100 630 0 0 {name=l237 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2200 600 0 0 {name=RTN11
 w=1e-6
-l=24e-6
+l=21.77e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -865,7 +867,7 @@ C {devices/lab_pin.sym} 2300 570 0 0 {name=l240 sig_type=std_logic lab=TN11}
 C {devices/lab_pin.sym} 2300 630 0 0 {name=l241 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2400 600 0 0 {name=RTN12
 w=1e-6
-l=24e-6
+l=21.18e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -883,7 +885,7 @@ C {devices/lab_pin.sym} 2500 570 0 0 {name=l244 sig_type=std_logic lab=TN12}
 C {devices/lab_pin.sym} 2500 630 0 0 {name=l245 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2600 600 0 0 {name=RTN13
 w=1e-6
-l=24e-6
+l=22.32e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -901,7 +903,7 @@ C {devices/lab_pin.sym} 2700 570 0 0 {name=l248 sig_type=std_logic lab=TN13}
 C {devices/lab_pin.sym} 2700 630 0 0 {name=l249 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2800 600 0 0 {name=RTN14
 w=1e-6
-l=24e-6
+l=24.55e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -919,7 +921,7 @@ C {devices/lab_pin.sym} 2900 570 0 0 {name=l252 sig_type=std_logic lab=TN14}
 C {devices/lab_pin.sym} 2900 630 0 0 {name=l253 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 3000 600 0 0 {name=RTN15
 w=1e-6
-l=24e-6
+l=26.36e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -937,7 +939,7 @@ C {devices/lab_pin.sym} 3100 570 0 0 {name=l256 sig_type=std_logic lab=TN15}
 C {devices/lab_pin.sym} 3100 630 0 0 {name=l257 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 0 900 0 0 {name=RTN16
 w=1e-6
-l=24e-6
+l=29.87e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -955,7 +957,7 @@ C {devices/lab_pin.sym} 100 870 0 0 {name=l260 sig_type=std_logic lab=TN16}
 C {devices/lab_pin.sym} 100 930 0 0 {name=l261 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 200 900 0 0 {name=RTN17
 w=1e-6
-l=24e-6
+l=24.73e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -973,7 +975,7 @@ C {devices/lab_pin.sym} 300 870 0 0 {name=l264 sig_type=std_logic lab=TN17}
 C {devices/lab_pin.sym} 300 930 0 0 {name=l265 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 400 900 0 0 {name=RTN18
 w=1e-6
-l=24e-6
+l=22.42e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -991,7 +993,7 @@ C {devices/lab_pin.sym} 500 870 0 0 {name=l268 sig_type=std_logic lab=TN18}
 C {devices/lab_pin.sym} 500 930 0 0 {name=l269 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 600 900 0 0 {name=RTN19
 w=1e-6
-l=24e-6
+l=21.24e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1009,7 +1011,7 @@ C {devices/lab_pin.sym} 700 870 0 0 {name=l272 sig_type=std_logic lab=TN19}
 C {devices/lab_pin.sym} 700 930 0 0 {name=l273 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 800 900 0 0 {name=RTN20
 w=1e-6
-l=24e-6
+l=21.27e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1027,7 +1029,7 @@ C {devices/lab_pin.sym} 900 870 0 0 {name=l276 sig_type=std_logic lab=TN20}
 C {devices/lab_pin.sym} 900 930 0 0 {name=l277 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1000 900 0 0 {name=RTN21
 w=1e-6
-l=24e-6
+l=22.15e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1045,7 +1047,7 @@ C {devices/lab_pin.sym} 1100 870 0 0 {name=l280 sig_type=std_logic lab=TN21}
 C {devices/lab_pin.sym} 1100 930 0 0 {name=l281 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1200 900 0 0 {name=RTN22
 w=1e-6
-l=24e-6
+l=24.34e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1063,7 +1065,7 @@ C {devices/lab_pin.sym} 1300 870 0 0 {name=l284 sig_type=std_logic lab=TN22}
 C {devices/lab_pin.sym} 1300 930 0 0 {name=l285 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1400 900 0 0 {name=RTN23
 w=1e-6
-l=24e-6
+l=25.97e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1081,7 +1083,7 @@ C {devices/lab_pin.sym} 1500 870 0 0 {name=l288 sig_type=std_logic lab=TN23}
 C {devices/lab_pin.sym} 1500 930 0 0 {name=l289 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1600 900 0 0 {name=RTN24
 w=1e-6
-l=24e-6
+l=28.43e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1099,7 +1101,7 @@ C {devices/lab_pin.sym} 1700 870 0 0 {name=l292 sig_type=std_logic lab=TN24}
 C {devices/lab_pin.sym} 1700 930 0 0 {name=l293 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1800 900 0 0 {name=RTN25
 w=1e-6
-l=24e-6
+l=24.27e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1117,7 +1119,7 @@ C {devices/lab_pin.sym} 1900 870 0 0 {name=l296 sig_type=std_logic lab=TN25}
 C {devices/lab_pin.sym} 1900 930 0 0 {name=l297 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2000 900 0 0 {name=RTN26
 w=1e-6
-l=24e-6
+l=20.69e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1135,7 +1137,7 @@ C {devices/lab_pin.sym} 2100 870 0 0 {name=l300 sig_type=std_logic lab=TN26}
 C {devices/lab_pin.sym} 2100 930 0 0 {name=l301 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2200 900 0 0 {name=RTN27
 w=1e-6
-l=24e-6
+l=23.6e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1153,7 +1155,7 @@ C {devices/lab_pin.sym} 2300 870 0 0 {name=l304 sig_type=std_logic lab=TN27}
 C {devices/lab_pin.sym} 2300 930 0 0 {name=l305 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2400 900 0 0 {name=RTN28
 w=1e-6
-l=24e-6
+l=21.65e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1171,7 +1173,7 @@ C {devices/lab_pin.sym} 2500 870 0 0 {name=l308 sig_type=std_logic lab=TN28}
 C {devices/lab_pin.sym} 2500 930 0 0 {name=l309 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2600 900 0 0 {name=RTN29
 w=1e-6
-l=24e-6
+l=22.31e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1189,7 +1191,7 @@ C {devices/lab_pin.sym} 2700 870 0 0 {name=l312 sig_type=std_logic lab=TN29}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l313 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 2800 900 0 0 {name=RTN30
 w=1e-6
-l=24e-6
+l=24.83e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -1207,7 +1209,7 @@ C {devices/lab_pin.sym} 2900 870 0 0 {name=l316 sig_type=std_logic lab=TN30}
 C {devices/lab_pin.sym} 2900 930 0 0 {name=l317 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 3000 900 0 0 {name=RTN31
 w=1e-6
-l=24e-6
+l=26.2e-6
 model=rsil
 body=VSS
 spiceprefix=X
