@@ -71,7 +71,7 @@ C {devices/iopin.sym} -400 -2520 0 0 {name=p64 lab=TN31}
 C {devices/iopin.sym} -400 -2560 0 0 {name=p65 lab=VSS}
 T {rsil 1u wide, each segment 192 um long in all (1.39 kohm at tt) as with eight 24 um units} 0 -250 0 0 0.3 0.3 {}
 T {Lengths graded from the front_static sweep at four corners: long next to a folder node and short mid-segment,
-because the folder outputs compress 100 mV from their crossings and pull the crossings to mid-segment} 0 -200 0 0 0.3 0.3 {}
+because the folder outputs compress away from their crossings and pull the crossings towards the nodes} 0 -200 0 0 0.3 0.3 {}
 T {tap wire load 2 fF, about 20 um of wire to the comparator} 0 -150 0 0 0.3 0.3 {}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=RTP0
 w=1e-6

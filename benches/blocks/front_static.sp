@@ -145,11 +145,12 @@ save v(TP0) v(TN0) v(TP1) v(TN1) v(TP2) v(TN2) v(TP3) v(TN3) v(TP4) v(TN4) v(TP5
 + v(TP16) v(TN16) v(TP17) v(TN17) v(TP18) v(TN18) v(TP19) v(TN19) v(TP20) v(TN20) v(TP21) v(TN21) v(TP22) v(TN22) v(TP23) v(TN23)
 + v(TP24) v(TN24) v(TP25) v(TN25) v(TP26) v(TN26) v(TP27) v(TN27) v(TP28) v(TN28) v(TP29) v(TN29) v(TP30) v(TN30) v(TP31) v(TN31)
 
-* The sweep runs 20 mV past both ends, where the circle goes on through the edge preamps.
+* The sweep runs 8.5 mV past crossings 1 and 63. It may not start much lower, because the
+* operating point at -420 mV failed at cold. Past both ends the circle goes on through the edge preamps.
 * Comparators 0 to 27 take their last fall, because the fall of crossing -1 (comparator 27)
 * lies below -400 mV. Crossing 0, where the coarse bit splits the circle, is never counted.
 * The sweep variable is half the difference.
-dc vhalf -0.21 0.21 0.25m
+dc vhalf -0.198 0.198 0.25m
 
 * comparator i sees crossings j = (i + 4) mod 32 and j + 32; 28 to 31 fall at the first
 let crossing = vector(64)

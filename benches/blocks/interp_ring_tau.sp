@@ -1,10 +1,10 @@
-interp_ring time constant and static interpolation error
+interp_ring time constant and folder swing kept at the nodes
 
 .param cm=0.8 step=50m
 .param swing=100m phase=0.3 quarter=0.785398163
 .options method=gear reltol=1e-4
 
-* supplies and a held-low strobe
+* supplies and the strobe, low for reset until the control raises it
 VDD vdd 0 {vdd}
 VSTB strobe 0 0
 XSTB stb strobe vdd 0 sg13g2_buf_4
@@ -67,108 +67,11 @@ XC30 tp30 tn30 stb outp30 outn30 vdd 0 comparator
 XC31 tp31 tn31 stb outp31 outn31 vdd 0 comparator
 
 .control
-save v(stp0) v(stn0) v(stp8) v(stn8) v(stp16) v(stn16) v(stp24) v(stn24) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tp21) v(tp22) v(tp23) v(tp24) v(tp25) v(tp26) v(tp27) v(tp28) v(tp29) v(tp30) v(tp31) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(tn21) v(tn22) v(tn23) v(tn24) v(tn25) v(tn26) v(tn27) v(tn28) v(tn29) v(tn30) v(tn31)
+save v(vdd) v(stp0) v(stn0) v(stp8) v(stn8) v(stp16) v(stn16) v(stp24) v(stn24) v(tp0) v(tp1) v(tp2) v(tp3) v(tp4) v(tp5) v(tp6) v(tp7) v(tp8) v(tp9) v(tp10) v(tp11) v(tp12) v(tp13) v(tp14) v(tp15) v(tp16) v(tp17) v(tp18) v(tp19) v(tp20) v(tp21) v(tp22) v(tp23) v(tp24) v(tp25) v(tp26) v(tp27) v(tp28) v(tp29) v(tp30) v(tp31) v(tn0) v(tn1) v(tn2) v(tn3) v(tn4) v(tn5) v(tn6) v(tn7) v(tn8) v(tn9) v(tn10) v(tn11) v(tn12) v(tn13) v(tn14) v(tn15) v(tn16) v(tn17) v(tn18) v(tn19) v(tn20) v(tn21) v(tn22) v(tn23) v(tn24) v(tn25) v(tn26) v(tn27) v(tn28) v(tn29) v(tn30) v(tn31)
 
-* static error against the straight line between folder nodes, in uV
+* The ring is graded, so taps no longer sit on the straight line between folder nodes.
+* front_static measures its static crossings on the real folders.
 op
-let error_max = 0
-let first = v(tp0)
-let last = v(tp8)
-let m = 1
-foreach tap tp1 tp2 tp3 tp4 tp5 tp6 tp7
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tp8)
-let last = v(tp16)
-let m = 1
-foreach tap tp9 tp10 tp11 tp12 tp13 tp14 tp15
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tp16)
-let last = v(tp24)
-let m = 1
-foreach tap tp17 tp18 tp19 tp20 tp21 tp22 tp23
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tp24)
-let last = v(tn0)
-let m = 1
-foreach tap tp25 tp26 tp27 tp28 tp29 tp30 tp31
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tn0)
-let last = v(tn8)
-let m = 1
-foreach tap tn1 tn2 tn3 tn4 tn5 tn6 tn7
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tn8)
-let last = v(tn16)
-let m = 1
-foreach tap tn9 tn10 tn11 tn12 tn13 tn14 tn15
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tn16)
-let last = v(tn24)
-let m = 1
-foreach tap tn17 tn18 tn19 tn20 tn21 tn22 tn23
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-let first = v(tn24)
-let last = v(tp0)
-let m = 1
-foreach tap tn25 tn26 tn27 tn28 tn29 tn30 tn31
-  let here = v($tap)
-  let error_$tap = 1e6*(here - first - m*(last - first)/8)
-  print error_$tap
-  if abs(error_$tap) > error_max
-    let error_max = abs(error_$tap)
-  end
-  let m = m + 1
-end
-print error_max
 
 * folder swing left at the ring nodes by the 1 kohm sources
 let swing_f0 = (v(tp0) - v(tn0))/(v(stp0) - v(stn0))
@@ -177,20 +80,38 @@ let swing_f2 = (v(tp16) - v(tn16))/(v(stp16) - v(stn16))
 let swing_f3 = (v(tp24) - v(tn24))/(v(stp24) - v(stn24))
 print swing_f0 swing_f1 swing_f2 swing_f3
 
-tran 2p 3n
-
-* 63% time of every tap after the source edge, in ps
+* 63% time of every tap after the source edge, in ps, first with the comparators in reset
+* and then with the strobe held high, where their input pairs are on
+let level = v(vdd)
+set level = "$&level"
 let tau_max = 0
-foreach tap tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
-  meas tran before find v($tap) at=0.95n
-  meas tran after find v($tap) at=2.95n
-  let target = before + 0.632*(after - before)
-  meas tran crossing when v($tap)=$&target cross=1 td=1n
-  let tau_$tap = 1e12*(crossing - 1.01n)
-  if tau_$tap > tau_max
-    let tau_max = tau_$tap
+foreach phase 0 1
+  if $phase = 1
+    alter VSTB dc = $level
+  end
+  tran 2p 3n
+  let tau_phase = 0
+  foreach tap tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31 tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15 tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31
+    meas tran before find v($tap) at=0.95n
+    meas tran after find v($tap) at=2.95n
+    let target = before + 0.632*(after - before)
+    meas tran crossing when v($tap)=$&target cross=1 td=1n
+    let tau_$tap = 1e12*(crossing - 1.01n)
+    if tau_$tap > tau_phase
+      let tau_phase = tau_$tap
+    end
+  end
+  if $phase = 0
+    let tau_max_reset = tau_phase
+    print tau_tp0 tau_tp4 tau_max_reset
+  else
+    let tau_max_compare = tau_phase
+    print tau_tp0 tau_tp4 tau_max_compare
+  end
+  if tau_phase > tau_max
+    let tau_max = tau_phase
   end
 end
-print tau_tp0 tau_tp4 tau_max
+print tau_max
 .endc
 .end
