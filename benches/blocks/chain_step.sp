@@ -1,4 +1,7 @@
-Chain step settling onto the P1 crossing on the ring estimate
+Chain step settling onto the P1 crossing on the ring
+
+* The comparator load is read through $PWD, so the bench must be started from the project root.
+.include $PWD/spice/comparator_load.spice
 
 * ladder taps, 60 ohm each
 vta0 ta0_s 0 0.625
@@ -97,135 +100,43 @@ xf1 b_p1_p b_p1_n b_p5_p b_p5_n 0 vdda tp8 tn8 vbn vdda_fo 0 folder
 xf2 b_p2_p b_p2_n b_p6_p b_p6_n 0 vdda tp16 tn16 vbn vdda_fo 0 folder
 xf3 b_e0_p b_e0_n b_p3_p b_p3_n b_p7_p b_p7_n tn24 tp24 vbn vdda_fo 0 folder
 
-* ring estimate: 64 rsil of 100 ohm, 30 fF of comparator input on every tap
-xr0 tp0 tp1 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc0 tp0 0 cparasitic C=30f
-xr1 tp1 tp2 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc1 tp1 0 cparasitic C=30f
-xr2 tp2 tp3 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc2 tp2 0 cparasitic C=30f
-xr3 tp3 tp4 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc3 tp3 0 cparasitic C=30f
-xr4 tp4 tp5 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc4 tp4 0 cparasitic C=30f
-xr5 tp5 tp6 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc5 tp5 0 cparasitic C=30f
-xr6 tp6 tp7 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc6 tp6 0 cparasitic C=30f
-xr7 tp7 tp8 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc7 tp7 0 cparasitic C=30f
-xr8 tp8 tp9 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc8 tp8 0 cparasitic C=30f
-xr9 tp9 tp10 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc9 tp9 0 cparasitic C=30f
-xr10 tp10 tp11 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc10 tp10 0 cparasitic C=30f
-xr11 tp11 tp12 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc11 tp11 0 cparasitic C=30f
-xr12 tp12 tp13 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc12 tp12 0 cparasitic C=30f
-xr13 tp13 tp14 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc13 tp13 0 cparasitic C=30f
-xr14 tp14 tp15 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc14 tp14 0 cparasitic C=30f
-xr15 tp15 tp16 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc15 tp15 0 cparasitic C=30f
-xr16 tp16 tp17 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc16 tp16 0 cparasitic C=30f
-xr17 tp17 tp18 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc17 tp17 0 cparasitic C=30f
-xr18 tp18 tp19 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc18 tp18 0 cparasitic C=30f
-xr19 tp19 tp20 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc19 tp19 0 cparasitic C=30f
-xr20 tp20 tp21 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc20 tp20 0 cparasitic C=30f
-xr21 tp21 tp22 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc21 tp21 0 cparasitic C=30f
-xr22 tp22 tp23 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc22 tp22 0 cparasitic C=30f
-xr23 tp23 tp24 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc23 tp23 0 cparasitic C=30f
-xr24 tp24 tp25 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc24 tp24 0 cparasitic C=30f
-xr25 tp25 tp26 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc25 tp25 0 cparasitic C=30f
-xr26 tp26 tp27 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc26 tp26 0 cparasitic C=30f
-xr27 tp27 tp28 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc27 tp27 0 cparasitic C=30f
-xr28 tp28 tp29 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc28 tp28 0 cparasitic C=30f
-xr29 tp29 tp30 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc29 tp29 0 cparasitic C=30f
-xr30 tp30 tp31 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc30 tp30 0 cparasitic C=30f
-xr31 tp31 tn0 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc31 tp31 0 cparasitic C=30f
-xr32 tn0 tn1 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc32 tn0 0 cparasitic C=30f
-xr33 tn1 tn2 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc33 tn1 0 cparasitic C=30f
-xr34 tn2 tn3 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc34 tn2 0 cparasitic C=30f
-xr35 tn3 tn4 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc35 tn3 0 cparasitic C=30f
-xr36 tn4 tn5 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc36 tn4 0 cparasitic C=30f
-xr37 tn5 tn6 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc37 tn5 0 cparasitic C=30f
-xr38 tn6 tn7 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc38 tn6 0 cparasitic C=30f
-xr39 tn7 tn8 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc39 tn7 0 cparasitic C=30f
-xr40 tn8 tn9 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc40 tn8 0 cparasitic C=30f
-xr41 tn9 tn10 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc41 tn9 0 cparasitic C=30f
-xr42 tn10 tn11 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc42 tn10 0 cparasitic C=30f
-xr43 tn11 tn12 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc43 tn11 0 cparasitic C=30f
-xr44 tn12 tn13 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc44 tn12 0 cparasitic C=30f
-xr45 tn13 tn14 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc45 tn13 0 cparasitic C=30f
-xr46 tn14 tn15 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc46 tn14 0 cparasitic C=30f
-xr47 tn15 tn16 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc47 tn15 0 cparasitic C=30f
-xr48 tn16 tn17 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc48 tn16 0 cparasitic C=30f
-xr49 tn17 tn18 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc49 tn17 0 cparasitic C=30f
-xr50 tn18 tn19 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc50 tn18 0 cparasitic C=30f
-xr51 tn19 tn20 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc51 tn19 0 cparasitic C=30f
-xr52 tn20 tn21 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc52 tn20 0 cparasitic C=30f
-xr53 tn21 tn22 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc53 tn21 0 cparasitic C=30f
-xr54 tn22 tn23 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc54 tn22 0 cparasitic C=30f
-xr55 tn23 tn24 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc55 tn23 0 cparasitic C=30f
-xr56 tn24 tn25 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc56 tn24 0 cparasitic C=30f
-xr57 tn25 tn26 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc57 tn25 0 cparasitic C=30f
-xr58 tn26 tn27 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc58 tn26 0 cparasitic C=30f
-xr59 tn27 tn28 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc59 tn27 0 cparasitic C=30f
-xr60 tn28 tn29 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc60 tn28 0 cparasitic C=30f
-xr61 tn29 tn30 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc61 tn29 0 cparasitic C=30f
-xr62 tn30 tn31 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc62 tn30 0 cparasitic C=30f
-xr63 tn31 tp0 0 rsil w=1e-6 l=13.1e-6 m=1 b=0
-xc63 tn31 0 cparasitic C=30f
+* the ring, each tap loaded with a comparator input stage in reset
+xring tp0 tp1 tp2 tp3 tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14 tp15
++ tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28 tp29 tp30 tp31
++ tn0 tn1 tn2 tn3 tn4 tn5 tn6 tn7 tn8 tn9 tn10 tn11 tn12 tn13 tn14 tn15
++ tn16 tn17 tn18 tn19 tn20 tn21 tn22 tn23 tn24 tn25 tn26 tn27 tn28 tn29 tn30 tn31 0 interp_ring
+xload0 tp0 tn0 vddd 0 comparator_load
+xload1 tp1 tn1 vddd 0 comparator_load
+xload2 tp2 tn2 vddd 0 comparator_load
+xload3 tp3 tn3 vddd 0 comparator_load
+xload4 tp4 tn4 vddd 0 comparator_load
+xload5 tp5 tn5 vddd 0 comparator_load
+xload6 tp6 tn6 vddd 0 comparator_load
+xload7 tp7 tn7 vddd 0 comparator_load
+xload8 tp8 tn8 vddd 0 comparator_load
+xload9 tp9 tn9 vddd 0 comparator_load
+xload10 tp10 tn10 vddd 0 comparator_load
+xload11 tp11 tn11 vddd 0 comparator_load
+xload12 tp12 tn12 vddd 0 comparator_load
+xload13 tp13 tn13 vddd 0 comparator_load
+xload14 tp14 tn14 vddd 0 comparator_load
+xload15 tp15 tn15 vddd 0 comparator_load
+xload16 tp16 tn16 vddd 0 comparator_load
+xload17 tp17 tn17 vddd 0 comparator_load
+xload18 tp18 tn18 vddd 0 comparator_load
+xload19 tp19 tn19 vddd 0 comparator_load
+xload20 tp20 tn20 vddd 0 comparator_load
+xload21 tp21 tn21 vddd 0 comparator_load
+xload22 tp22 tn22 vddd 0 comparator_load
+xload23 tp23 tn23 vddd 0 comparator_load
+xload24 tp24 tn24 vddd 0 comparator_load
+xload25 tp25 tn25 vddd 0 comparator_load
+xload26 tp26 tn26 vddd 0 comparator_load
+xload27 tp27 tn27 vddd 0 comparator_load
+xload28 tp28 tn28 vddd 0 comparator_load
+xload29 tp29 tn29 vddd 0 comparator_load
+xload30 tp30 tn30 vddd 0 comparator_load
+xload31 tp31 tn31 vddd 0 comparator_load
 
 .options method=gear reltol=1e-4
 .control

@@ -40,8 +40,16 @@ tap. The resistors next to a folder node are now 26 to 30 µm long and those
 mid-segment 21 to 22 µm. The TP and TN halves are graded alike, so each comparator still
 sees a differential mix of two folder outputs.
 
-Predicted from the sweeps, the graded ring leaves 0.095 LSB at tt, 0.161 at slow,
-0.161 at cold and 0.110 at fast. The runs are in the table of the next section.
+front_static on the graded ring gives:
+
+| corner | INL max | INL min | DNL max | DNL min | ring slope min (V/V) | run time |
+|---|---|---|---|---|---|---|
+| tt | +0.093 | −0.091 | +0.092 | −0.075 | 2.51 | 40 s |
+| slow | +0.160 | −0.161 | +0.149 | −0.068 | 1.65 | 62 s |
+| cold | +0.161 | −0.160 | +0.161 | −0.145 | 2.63 | 33 s |
+| fast | +0.086 | −0.106 | +0.110 | −0.085 | 2.37 | 37 s |
+
+Only tt meets ±0.1 LSB.
 
 ## Still open
 
