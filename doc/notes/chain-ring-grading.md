@@ -51,6 +51,20 @@ front_static on the graded ring gives:
 
 Only tt meets ±0.1 LSB.
 
+## Where the compression comes from
+
+A sweep of the P1 chain at code 8 compares each stage with its own tangent at the crossing,
+100 mV to either side:
+
+| stage | tt | cold |
+|---|---|---|
+| preamp1 output | 0.98 | 0.92 to 0.97 |
+| trim_preamp output | 0.90 to 0.93 | 0.85 to 0.86 |
+| folder node on the ring | 0.81 to 0.82 | 0.74 |
+
+The trim_preamp and the folder pair each take about half of the compression, and both
+compress more at cold, where the chain gain is highest.
+
 ## Still open
 
 At slow, what is left does not come from interpolation. The folder nodes themselves sit up
