@@ -1,7 +1,6 @@
 Chain step settling onto the P1 crossing on the ring
 
-* The comparator load is read through $PWD, so the bench must be started from the project root.
-.include $PWD/spice/comparator_load.spice
+.include $ROOT/spice/comparator_load.spice
 
 * ladder taps, 60 ohm each
 vta0 ta0_s 0 0.625

@@ -1,8 +1,7 @@
 Static transitions of the front, from a DC sweep onto the ring taps
 
-* The core netlist is read through $PWD, so the bench must be started from the project root.
-.include $PWD/spice/hoofold_core.spice
-.include $PWD/spice/comparator_load.spice
+.include $ROOT/spice/hoofold_core.spice
+.include $ROOT/spice/comparator_load.spice
 
 * supplies and references
 vdda VDDA 0 {vdd}
