@@ -82,9 +82,9 @@ xa_p6 hp hn ta7 tb7 a_p6_p a_p6_n vbn vdda_p1 0 preamp1
 xb_p6 a_p6_p a_p6_n b_p6_p b_p6_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p7 hp hn ta8 tb8 a_p7_p a_p7_n vbn vdda_p1 0 preamp1
 xb_p7 a_p7_p a_p7_n b_p7_p b_p7_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
-xa_e0 hp hn ta0 tb0 a_e0_p a_e0_n vbn vdda_p1 0 preamp1
+xa_e0 hp hn ta0 tb0 a_e0_p a_e0_n vbn vdda_p1 0 preamp1_edge
 xb_e0 a_e0_p a_e0_n b_e0_p b_e0_n 0 0 0 vddd vbn vbd vdda_tp vddd 0 trim_preamp
-xa_e1 hp hn ta9 tb9 a_e1_p a_e1_n vbn vdda_p1 0 preamp1
+xa_e1 hp hn ta9 tb9 a_e1_p a_e1_n vbn vdda_p1 0 preamp1_edge
 xb_e1 a_e1_p a_e1_n b_e1_p b_e1_n 0 0 0 vddd vbn vbd vdda_tp vddd 0 trim_preamp
 
 * folders onto the ring
@@ -226,11 +226,18 @@ xc63 tn31 0 cparasitic C=30f
 .options method=gear reltol=1e-4
 .control
 set noaskquit
-save v(tp8) v(tn8)
+save v(tp8) v(tn8) v(tp24) v(tn24)
 dc vin -0.32 -0.18 0.0005
 let out = v(tp8) - v(tn8)
 meas dc cross when out=0
 let crossing = (cross + 0.25) * 1000
 echo "crossing_mv = $&crossing"
+
+* E0 on folder node 24, untrimmed
+dc vin -0.52 -0.38 0.0005
+let edge_out = v(tp24) - v(tn24)
+meas dc edge_cross when edge_out=0
+let edge_crossing = (edge_cross + 0.45) * 1000
+echo "edge_crossing_mv = $&edge_crossing"
 .endc
 .end
