@@ -88,10 +88,32 @@ xa_p6 hp hn ta7 tb7 a_p6_p a_p6_n vbn vdda_p1 0 preamp1
 xb_p6 a_p6_p a_p6_n b_p6_p b_p6_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p7 hp hn ta8 tb8 a_p7_p a_p7_n vbn vdda_p1 0 preamp1
 xb_p7 a_p7_p a_p7_n b_p7_p b_p7_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
-xa_e0 hp hn ta0 tb0 a_e0_p a_e0_n vbn vdda_p1 0 preamp1
+xa_e0 hp hn ta0 tb0 a_e0_p a_e0_n vbn vdda_p1 0 preamp1_edge
 xb_e0 a_e0_p a_e0_n b_e0_p b_e0_n 0 0 0 vddd vbn vbd vdda_tp vddd 0 trim_preamp
-xa_e1 hp hn ta9 tb9 a_e1_p a_e1_n vbn vdda_p1 0 preamp1
+xa_e1 hp hn ta9 tb9 a_e1_p a_e1_n vbn vdda_p1 0 preamp1_edge
 xb_e1 a_e1_p a_e1_n b_e1_p b_e1_n 0 0 0 vddd vbn vbd vdda_tp vddd 0 trim_preamp
+
+* route from each trimmed preamp to its folder, 20 fF a side as in hoofold_core
+xwire_p0_p b_p0_p 0 cparasitic c=20f
+xwire_p0_n b_p0_n 0 cparasitic c=20f
+xwire_p1_p b_p1_p 0 cparasitic c=20f
+xwire_p1_n b_p1_n 0 cparasitic c=20f
+xwire_p2_p b_p2_p 0 cparasitic c=20f
+xwire_p2_n b_p2_n 0 cparasitic c=20f
+xwire_p3_p b_p3_p 0 cparasitic c=20f
+xwire_p3_n b_p3_n 0 cparasitic c=20f
+xwire_p4_p b_p4_p 0 cparasitic c=20f
+xwire_p4_n b_p4_n 0 cparasitic c=20f
+xwire_p5_p b_p5_p 0 cparasitic c=20f
+xwire_p5_n b_p5_n 0 cparasitic c=20f
+xwire_p6_p b_p6_p 0 cparasitic c=20f
+xwire_p6_n b_p6_n 0 cparasitic c=20f
+xwire_p7_p b_p7_p 0 cparasitic c=20f
+xwire_p7_n b_p7_n 0 cparasitic c=20f
+xwire_e0_p b_e0_p 0 cparasitic c=20f
+xwire_e0_n b_e0_n 0 cparasitic c=20f
+xwire_e1_p b_e1_p 0 cparasitic c=20f
+xwire_e1_n b_e1_n 0 cparasitic c=20f
 
 * folders onto the ring
 xf0 b_p0_p b_p0_n b_p4_p b_p4_n b_e1_p b_e1_n tp0 tn0 vbn vdda_fo 0 folder
