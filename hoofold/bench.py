@@ -253,7 +253,7 @@ def arguments(name, argv):
 
 # The search leaves the crossing between the tap and one step above it, so the bisection starts
 # in a window just wider than that and falls back to a wide one when the crossing is not inside.
-NEAR_WINDOW_MV, NEAR_STEPS = (-1.0, 4.5), 5
+NEAR_WINDOW_MV, NEAR_STEPS = (-1.0, 4.5), 4
 WIDE_WINDOW_MV, WIDE_STEPS = (-16.0, 16.0), 8
 READ_AFTER_EDGE = 3.5e-9
 HOLD_PROBE_AFTER_EDGE = 2.0e-9
@@ -363,6 +363,11 @@ def residual(setup):
 
 RANGE_CODES = (0, 7, 8, 15)
 
+# Each sweep is centred where a step of 2.6 mV puts that code's crossing, and spans 25 mV
+# either side, which holds the steps of every corner with the chain's systematic offset.
+# A crossing outside its window fails the run, because meas finds nothing.
+RANGE_NOMINAL_STEP_MV, RANGE_HALF_WINDOW_MV = 2.6, 25.0
+
 
 def trim_range(setup):
     body = stimulus(setup, "hoofold_chain")
@@ -370,7 +375,8 @@ def trim_range(setup):
     for k in range(PREAMPS):
         node = observing_comparator(k)
         for code in RANGE_CODES:
-            low, high = (tap_mv(k) - 50) / 2e3, (tap_mv(k) + 50) / 2e3
+            centre = tap_mv(k) + (code - 7.5) * RANGE_NOMINAL_STEP_MV
+            low, high = (centre - RANGE_HALF_WINDOW_MV) / 2e3, (centre + RANGE_HALF_WINDOW_MV) / 2e3
             control += fixed_code_alters(k, code, setup.vdd)
             control += [f"dc vdiff {low:.6f} {high:.6f} {DC_STEP}",
                         f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
