@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by readers who had no part in it. Each
 finding below was worked as a concrete failing case, and the plan was changed to
 remove it. The table keeps, for each finding, the test or run that covers it and
-what that run gave. Figures name their bench and corner, and all of them come from
-schematic simulation.
+what that run gave. Figures name their bench and corner. They come from schematic
+simulation, with the drawn trim_preamp's extraction where a bench uses it.
 
 Plan review
 -----------
@@ -25,8 +25,13 @@ Plan review
        22 mV instead of 12.5, 25 and 37.5 mV (INL −1.2 LSB).
      - high
      - Iu near 1% of the tail, chain linear over ±130 mV at codes 0, 8 and 15.
-     - ``benches/blocks/chain_linearity.sp`` at every corner: Iu is 1.1% of the
-       tail at tt. With codes 0, 8 and 15 the chain deviates 14.0, 14.0 and 14.3 mV from a straight line over ±130 mV at tt, and 12 to 17 mV at the other corners, so the DAC adds no nonlinearity of its own. The chain is still not linear over ±130 mV, and the ring's interpolated crossings bend by up to 5 mV between folder nodes. In the CI run the ramp's worst DNL is +0.38 LSB at tt and −0.54 and −0.55 LSB at cold and fast, where one code gets only 2 samples. Open, in signoff/pending as chain_linearity.
+     - ``benches/blocks/chain_linearity.sp`` and ``front_static.sp``. Iu is 1.1% of the
+       tail at tt, and the DAC adds no nonlinearity of its own: the chain deviates 14.0,
+       14.0 and 14.3 mV from a straight line over ±130 mV at codes 0, 8 and 15 at tt. The
+       folders compress their outputs away from each crossing, so the ring's crossings
+       bunched towards the folder nodes. With the graded ring, front_static gives static
+       INL of ±0.09 LSB at tt, ±0.167 at slow, ±0.153 at cold and up to 0.106 at fast.
+       Open at slow, cold and fast, in signoff/pending as chain_linearity.
    * - R2
      - At slow, eight comparator inputs of about 30 fF on each folder output and
        100 µA pairs gave a ring time constant of 0.6 to 1 ns, and 6 to 18% of a large
@@ -34,7 +39,11 @@ Plan review
      - high
      - Folder pairs at 300 µA, hold phase of at least 2.3 ns, per-stage time
        constants, power budget 9.8 mW.
-     - ``benches/blocks/chain_step.sp`` at slow. After a full-scale step, 0.79 mV (from +400 mV) and 1.54 mV (from −400 mV) are left at the strobe at slow, against 1.25 mV. Missed by 70 ps, in signoff/pending as chain_settling.
+     - ``benches/blocks/chain_step.sp`` at slow, now on the drawn ring with a comparator
+       input stage on every tap and the core's route loads. After a full-scale step from
+       −400 mV, 2.07 mV is left at the strobe (0.80 mV from +400 mV), against 1.25 mV.
+       The ring settles slowly behind the comparators' input capacitance
+       (``doc/notes/comp-input-stage-bound.md``). Open, in signoff/pending as chain_settling.
    * - R3
      - At cold with one input at 0.60 V, a plain transmission gate had its NMOS off
        and its PMOS without overdrive, so Ron varied tenfold over the swing.
@@ -75,7 +84,12 @@ Plan review
        was 15.0 mV with no margin.
      - medium
      - Step 2.75 mV at tt, at least 2.1 mV at cold and at most 3.4 mV at slow.
-     - trim_range row at every corner. In the CI run the range is 19.8 mV at tt, 24.0 mV at slow, 17.4 mV at cold and 19.4 mV at fast, all above 15 mV. The step is 2.33 mV at tt and 1.98 mV at cold, below the 2.75 and 2.1 mV of the fix, and at most 3.28 mV at slow. The row is met. The step budget is missed and listed as trim_step.
+     - trim_range row at every corner, on the extracted trim_preamp, and the
+       trim_range_drawn row of ``signoff/trim_preamp.toml``. trim_range gives 17.55 mV at
+       cold and 24.33 mV at slow, with steps of 2.00 and 2.81 to 3.33 mV
+       (``python3 -m hoofold.bench trim_range``). The cell's own range on its extraction
+       (``benches/trim_cell.sp``) is 24.2, 33.1, 19.2 and 22.8 mV at tt, slow, cold and
+       fast. Met. The step at cold stays below 2.1 mV, in signoff/pending as trim_step.
    * - R9
      - At a true yield of exactly 99%, two samples of 200 draws both pass only 46% of
        the time.
@@ -87,25 +101,36 @@ Plan review
      - medium
      - The search runs on the short netlist, the ramp has about 4.5 samples per LSB
        and sets ``minutes``, and runs as two halves side by side.
-     - codes rows; measured cost in ``doc/cost.rst``. With codes 0, 8 and 15 the chain deviates 14.0, 14.0 and 14.3 mV from a straight line over ±130 mV at tt, and 12 to 17 mV at the other corners, so the DAC adds no nonlinearity of its own. The chain is still not linear over ±130 mV, and the ring's interpolated crossings bend by up to 5 mV between folder nodes. In the CI run the ramp's worst DNL is +0.38 LSB at tt and −0.54 and −0.55 LSB at cold and fast, where one code gets only 2 samples. Open, in signoff/pending as chain_linearity.0
+     - codes rows. The ramp bench runs the search on the short netlist and then 306
+       samples of the whole core in four ngspice runs side by side, with ``minutes = 60``.
+       With the integration of ``doc/cost.rst`` one whole ramp at cold took 16.5 minutes
+       and 2,500 s of CPU on the schematic trim_preamp, and 23.6 minutes and 4,190 s on its
+       extraction, on a machine shared with other runs. The first landing's ramp took 36
+       minutes at cold in CI. L6 below gives the whole signoff run.
    * - R11
      - With tap pair k for Pk, P0 sat on −450 mV and never flipped within its range.
      - medium
      - Pk sits on tap pair k + 1.
-     - residual row, whose search reads every P\ *k* on tap pair k + 1. With codes 0, 8 and 15 the chain deviates 14.0, 14.0 and 14.3 mV from a straight line over ±130 mV at tt, and 12 to 17 mV at the other corners, so the DAC adds no nonlinearity of its own. The chain is still not linear over ±130 mV, and the ring's interpolated crossings bend by up to 5 mV between folder nodes. In the CI run the ramp's worst DNL is +0.38 LSB at tt and −0.54 and −0.55 LSB at cold and fast, where one code gets only 2 samples. Open, in signoff/pending as chain_linearity.1
+     - residual row, whose search reads every P\ *k* on tap pair k + 1. In the residual
+       bench at tt, seed 3, every P\ *k* flipped within its range (codes 10 9 8 6 9 6 7 10,
+       none saturated), and the same held for the whole ramp at cold (codes 9 7 7 8 8 8 8 8).
    * - R12
      - Shared folder loads carrying three pairs put the ring common mode near 0.55 V
        at slow and cold.
      - medium
      - Ring common mode at least 0.70 V at slow and cold.
-     - ``benches/blocks/folder_cm.sp`` at slow and cold. With codes 0, 8 and 15 the chain deviates 14.0, 14.0 and 14.3 mV from a straight line over ±130 mV at tt, and 12 to 17 mV at the other corners, so the DAC adds no nonlinearity of its own. The chain is still not linear over ±130 mV, and the ring's interpolated crossings bend by up to 5 mV between folder nodes. In the CI run the ramp's worst DNL is +0.38 LSB at tt and −0.54 and −0.55 LSB at cold and fast, where one code gets only 2 samples. Open, in signoff/pending as chain_linearity.2
+     - ``benches/blocks/folder_cm.sp`` at slow and cold. The ring common mode is 0.728 V
+       at both, with the folders' PMOS sources at 300 µA a side
+       (``doc/notes/chain-folder-cm.md``). Met.
    * - R13
      - Untrimmed E0 and E1 put 3/8 of their offset on transitions 1 and 63, which
        the budget left out, and yield fell to 99.0%.
      - medium
      - E0 and E1 sized for 2 mV untrimmed sigma, and carried in the model.
-     - Not built yet: E0 and E1 still use the common preamp1 (signoff/pending,
-       edge_preamp_sizing).
+     - ``benches/blocks/chain_offset.sp`` at tt, seeds 1 to 20. E0 and E1 now use
+       preamp1_edge, four copies of preamp1 at four times the current. E0's untrimmed sigma
+       is 2.39 mV against 4.43 mV with preamp1, and 2 mV is not yet reached
+       (``doc/notes/chain-edge-preamp.md``). Open, in signoff/pending as edge_preamp_sizing.
 
 Second review
 -------------
