@@ -12,7 +12,7 @@ VENV := build/venv
 VPYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist setup test pytest signoff demo review crossings clean layout extract
+.PHONY: all netlist setup test pytest signoff demo review static crossings clean layout extract
 
 all: netlist
 
@@ -71,10 +71,13 @@ test: setup netlist layout
 # side by side. A run that fails leaves no result file, so make stops with an error.
 build/blocks/%.txt: netlist
 	@mkdir -p $(@D)
-	bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
 	  /usr/bin/time -f "cpu_s = %U" -o $@.cpu $(PYTHON) -m hoofold.spice benches/blocks/$$bench.sp \
 	    --corner $$corner --dir build/blocks/$* > $@.part \
 	  && cat $@.cpu >> $@.part && mv $@.part $@ && sed "s/^/$* /" $@
+
+# Static INL, DNL and ring slope of the front at every corner
+static: $(patsubst %,build/blocks/front_static@%.txt,tt slow cold fast)
 
 # Benches behind the design review table, outside CI
 REVIEW_RUNS := chain_linearity@tt chain_linearity@slow chain_linearity@cold chain_linearity@fast \
