@@ -1,33 +1,28 @@
 * track_hold: HD3 of held samples, 120 MHz full-scale input at 250 MS/s
 
-.options method=gear reltol=1e-5 vntol=1u
+* Integration: Gear, reltol 1e-5, step limit 10 ps.
+.options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
+VDH VDDH 0 {vdd}
 VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
+VSS VSS 0 0
 
 * clock and phases
 VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 RCLK clk_src CLK 50
 XCK CLK TRK TRKB STB VCKD 0 clock_gen
-XLS STB 0 cap_cmim w=18e-6 l=18e-6 m=1
+XLS STB 0 cparasitic c=700f
 
-* taps at their nominal levels
-VT1 TA1 0 0.675
-VT2 TA2 0 0.725
-VT3 TA3 0 0.775
-VT4 TA4 0 0.825
-VT5 TA5 0 0.875
-VT6 TA6 0 0.925
-VT7 TA7 0 0.975
-VT8 TA8 0 1.025
-VB1 TB1 0 1.025
-VB2 TB2 0 0.975
-VB3 TB3 0 0.925
-VB4 TB4 0 0.875
-VB5 TB5 0 0.825
-VB6 TB6 0 0.775
-VB7 TB7 0 0.725
-VB8 TB8 0 0.675
+* ladder and bias as in the core
+VT reft_src 0 1.075
+VB refb_src 0 0.625
+RT reft_src REFT 1
+RB refb_src REFB 1
+XL REFT REFB TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TC VSS ref_ladder
+IB VDDA IBIAS 50u
+VDB VDDB 0 {vdd}
+XB IBIAS VBN VBD VDDB VSS bias
 VCAL CAL_EN 0 0
 VS0 CAL_SEL0 0 0
 VS1 CAL_SEL1 0 0
@@ -40,14 +35,25 @@ RINP inp_src INP 50
 RINN inn_src INN 50
 
 X1 INP INN TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2
-+ TRK TRKB HP HN VDDA VDDD 0 track_hold
++ TRK TRKB HP HN VDDH VDDD VSS track_hold
 
-* 11 preamp1 inputs per side
-XLP HP 0 cap_cmim w=14.8e-6 l=14.8e-6 m=1
-XLN HN 0 cap_cmim w=14.8e-6 l=14.8e-6 m=1
+* hold line as in the core
+XWP HP VSS cparasitic c=60f
+XWN HN VSS cparasitic c=60f
+XP0 HP HN TA0 TB0 o0p o0n VBN VDDA VSS preamp1
+XP1 HP HN TA1 TB1 o1p o1n VBN VDDA VSS preamp1
+XP2 HP HN TA2 TB2 o2p o2n VBN VDDA VSS preamp1
+XP3 HP HN TA3 TB3 o3p o3n VBN VDDA VSS preamp1
+XP4 HP HN TA4 TB4 o4p o4n VBN VDDA VSS preamp1
+XP5 HP HN TA5 TB5 o5p o5n VBN VDDA VSS preamp1
+XP6 HP HN TA6 TB6 o6p o6n VBN VDDA VSS preamp1
+XP7 HP HN TA7 TB7 o7p o7n VBN VDDA VSS preamp1
+XP8 HP HN TA8 TB8 o8p o8n VBN VDDA VSS preamp1
+XP9 HP HN TA9 TB9 o9p o9n VBN VDDA VSS preamp1
+XPC HP HN TC TC ocp ocn VBN VDDA VSS preamp1
 
 .tran 5p 112.5n 0 10p
-.save v(HP) v(HN) i(VDA) i(VDD)
+.save v(VDDD) v(HP) v(HN) i(VDH) i(VDD) i(VCK) i(VDB)
 
 .control
 run
@@ -84,13 +90,16 @@ echo "hd2_dbc = $&hd2_dbc"
 echo "hd3_dbc = $&hd3_dbc"
 echo "sndr_db = $&sndr_db"
 
-* supply current of the cell alone, the clock runs from its own source
-meas tran analog_supply avg i(VDA) from=12.5n to=112.5n
-meas tran digital_supply avg i(VDD) from=12.5n to=112.5n
-let vdda_ua = -1e6 * analog_supply
-let vddd_ua = -1e6 * digital_supply
-echo "vdda_ua = $&vdda_ua"
-echo "vddd_ua = $&vddd_ua"
+* power of the track-and-hold, clock_gen and bias; the bias input current comes from the bench
+meas tran hold_analog avg i(VDH) from=12.5n to=112.5n
+meas tran hold_digital avg i(VDD) from=12.5n to=112.5n
+meas tran clock_supply avg i(VCK) from=12.5n to=112.5n
+meas tran bias_supply avg i(VDB) from=12.5n to=112.5n
+let vdd = v(vddd)[0]
+let power_uw = -1e6 * vdd * (hold_analog + hold_digital + clock_supply + bias_supply)
+let hold_uw = -1e6 * vdd * (hold_analog + hold_digital)
+echo "hold_uw = $&hold_uw"
+echo "power_uw = $&power_uw"
 quit
 .endc
 .end

@@ -1,97 +1,100 @@
-* track_hold: held difference against a DC input on each trimmed tap pair, preamp1 loads
+* track_hold: common-mode step and held difference against DC inputs over the range
 
-.options method=gear reltol=1e-5 vntol=1u
+* Integration: Gear, reltol 1e-5, step limit 10 ps.
+.options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
-IB VDDA IBIAS 50u
-XB IBIAS VBN VBD VDDA 0 bias
+VSS VSS 0 0
 
 * clock and phases
 VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 RCLK clk_src CLK 50
 XCK CLK TRK TRKB STB VCKD 0 clock_gen
-XLS STB 0 cap_cmim w=18e-6 l=18e-6 m=1
+XLS STB 0 cparasitic c=700f
 
-* taps at their nominal levels
-VT0 TA0 0 0.625
-VT1 TA1 0 0.675
-VT2 TA2 0 0.725
-VT3 TA3 0 0.775
-VT4 TA4 0 0.825
-VT5 TA5 0 0.875
-VT6 TA6 0 0.925
-VT7 TA7 0 0.975
-VT8 TA8 0 1.025
-VT9 TA9 0 1.075
-VB0 TB0 0 1.075
-VB1 TB1 0 1.025
-VB2 TB2 0 0.975
-VB3 TB3 0 0.925
-VB4 TB4 0 0.875
-VB5 TB5 0 0.825
-VB6 TB6 0 0.775
-VB7 TB7 0 0.725
-VB8 TB8 0 0.675
-VB9 TB9 0 0.625
-VTC TC 0 0.85
+* ladder and bias as in the core
+VT reft_src 0 1.075
+VB refb_src 0 0.625
+RT reft_src REFT 1
+RB refb_src REFB 1
+XL REFT REFB TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TC VSS ref_ladder
+IB VDDA IBIAS 50u
+XB IBIAS VBN VBD VDDA VSS bias
 VCAL CAL_EN 0 0
 VS0 CAL_SEL0 0 0
 VS1 CAL_SEL1 0 0
 VS2 CAL_SEL2 0 0
 
-* one tap pair every two cycles, stepped in mid-hold
-VINP inp_src 0 pwl(0 0.675 13.50n 0.675 13.51n 0.725 21.50n 0.725 21.51n 0.775 29.50n 0.775 29.51n 0.825 37.50n 0.825 37.51n 0.875 45.50n 0.875 45.51n 0.925 53.50n 0.925 53.51n 0.975 61.50n 0.975 61.51n 1.025)
-VINN inn_src 0 pwl(0 1.025 13.50n 1.025 13.51n 0.975 21.50n 0.975 21.51n 0.925 29.50n 0.925 29.51n 0.875 37.50n 0.875 37.51n 0.825 45.50n 0.825 45.51n 0.775 53.50n 0.775 53.51n 0.725 61.50n 0.725 61.51n 0.675)
+* nine levels from -400 to +400 mV, two cycles each, stepped in mid-hold
+VINP inp_src 0 pwl(0 0.650 18n 0.650 18.1n 0.700 26n 0.700 26.1n 0.750 34n 0.750 34.1n 0.800 42n 0.800 42.1n 0.850 50n 0.850 50.1n 0.900 58n 0.900 58.1n 0.950 66n 0.950 66.1n 1.000 74n 1.000 74.1n 1.050)
+VINN inn_src 0 pwl(0 1.050 18n 1.050 18.1n 1.000 26n 1.000 26.1n 0.950 34n 0.950 34.1n 0.900 42n 0.900 42.1n 0.850 50n 0.850 50.1n 0.800 58n 0.800 58.1n 0.750 66n 0.750 66.1n 0.700 74n 0.700 74.1n 0.650)
 RINP inp_src INP 50
 RINN inn_src INN 50
 
 X1 INP INN TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2
-+ TRK TRKB HP HN VDDA VDDD 0 track_hold
++ TRK TRKB HP HN VDDA VDDD VSS track_hold
 
-* the eleven preamp1 on the hold line
-XP0 HP HN TA0 TB0 o0p o0n VBN VDDA 0 preamp1
-XP1 HP HN TA1 TB1 o1p o1n VBN VDDA 0 preamp1
-XP2 HP HN TA2 TB2 o2p o2n VBN VDDA 0 preamp1
-XP3 HP HN TA3 TB3 o3p o3n VBN VDDA 0 preamp1
-XP4 HP HN TA4 TB4 o4p o4n VBN VDDA 0 preamp1
-XP5 HP HN TA5 TB5 o5p o5n VBN VDDA 0 preamp1
-XP6 HP HN TA6 TB6 o6p o6n VBN VDDA 0 preamp1
-XP7 HP HN TA7 TB7 o7p o7n VBN VDDA 0 preamp1
-XP8 HP HN TA8 TB8 o8p o8n VBN VDDA 0 preamp1
-XP9 HP HN TA9 TB9 o9p o9n VBN VDDA 0 preamp1
-XPC HP HN TC TC ocp ocn VBN VDDA 0 preamp1
+* hold line as in the core
+XWP HP VSS cparasitic c=60f
+XWN HN VSS cparasitic c=60f
+XP0 HP HN TA0 TB0 o0p o0n VBN VDDA VSS preamp1
+XP1 HP HN TA1 TB1 o1p o1n VBN VDDA VSS preamp1
+XP2 HP HN TA2 TB2 o2p o2n VBN VDDA VSS preamp1
+XP3 HP HN TA3 TB3 o3p o3n VBN VDDA VSS preamp1
+XP4 HP HN TA4 TB4 o4p o4n VBN VDDA VSS preamp1
+XP5 HP HN TA5 TB5 o5p o5n VBN VDDA VSS preamp1
+XP6 HP HN TA6 TB6 o6p o6n VBN VDDA VSS preamp1
+XP7 HP HN TA7 TB7 o7p o7n VBN VDDA VSS preamp1
+XP8 HP HN TA8 TB8 o8p o8n VBN VDDA VSS preamp1
+XP9 HP HN TA9 TB9 o9p o9n VBN VDDA VSS preamp1
+XPC HP HN TC TC ocp ocn VBN VDDA VSS preamp1
 
-.tran 5p 71n 0 10p
-.save v(HP) v(HN) v(inp_src) v(inn_src)
+.tran 5p 86n 0 10p
+.save v(TRK) v(VDDD) v(HP) v(HN) v(inp_src) v(inn_src)
 
 .control
 run
+let half = 0.5 * v(vddd)[0]
 let held = v(hp) - v(hn)
 let common = (v(hp) + v(hn)) / 2
 let input = v(inp_src) - v(inn_src)
-let worst = 0
+meas tran first_fall when v(trk)=$&half fall=1 td=10n
+let cm_max = 0
+let gain_max = 0
 let k = 0
-while k < 8
-  let early = 13.5e-9 + 8e-9 * k
-  let late = early + 0.8e-9
-  meas tran hd find held at=$&early
-  meas tran hd_late find held at=$&late
-  meas tran cm find common at=$&early
-  let before = early - 0.2e-9
-  meas tran vin find input at=$&before
-  let pedestal = 1000 * (hd - vin)
-  let droop = 1000 * (hd_late - hd)
-  let cm_step = 1000 * (cm - 0.85)
-  echo "pedestal_mv_p$&k = $&pedestal"
-  echo "droop_mv_p$&k = $&droop"
-  echo "cm_step_mv_p$&k = $&cm_step"
-  if abs(pedestal) > worst
-    let worst = abs(pedestal)
+while k < 9
+  let window_end = 18e-9 + 8e-9 * k
+  let cycles = floor((window_end - 0.3e-9 - first_fall) / 4e-9)
+  let sample_edge = first_fall + 4e-9 * cycles
+  let before_edge = sample_edge - 20e-12
+  let after_edge = sample_edge + 1e-9
+  let probe = sample_edge + 2e-9
+  meas tran cm_before find common at=$&before_edge
+  meas tran cm_after find common at=$&after_edge
+  meas tran level find input at=$&before_edge
+  meas tran held_level find held at=$&probe
+  let cm_step = 1000 * (cm_after - cm_before)
+  let error = 1000 * (held_level - level)
+  let level_mv = floor(1000 * level + 0.5)
+  echo "cm_step_mv_$&k = $&cm_step"
+  echo "held_error_mv_$&k = $&error"
+  if abs(cm_step) > cm_max
+    let cm_max = abs(cm_step)
+  end
+  if abs(level_mv) > 50
+    let gain_error = 100 * error / (1000 * level)
+    echo "gain_error_pct_$&k = $&gain_error"
+    if abs(gain_error) > abs(gain_max)
+      let gain_max = gain_error
+    end
+  else
+    echo "held_offset_mv = $&error"
   end
   let k = k + 1
 end
-echo "pedestal_max_mv = $&worst"
+echo "cm_step_mv = $&cm_max"
+echo "gain_error_pct = $&gain_max"
 quit
 .endc
 .end

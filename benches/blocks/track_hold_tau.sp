@@ -1,33 +1,26 @@
 * track_hold: track time constant over the input range
 
-.options method=gear reltol=1e-5 vntol=1u
+* Integration: Gear, reltol 1e-5, step limit 5 ps, from zero.
+.options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
+VSS VSS 0 0
 
 * clock and phases
 VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 RCLK clk_src CLK 50
 XCK CLK TRK TRKB STB VCKD 0 clock_gen
-XLS STB 0 cap_cmim w=18e-6 l=18e-6 m=1
+XLS STB 0 cparasitic c=700f
 
-* taps at their nominal levels
-VT1 TA1 0 0.675
-VT2 TA2 0 0.725
-VT3 TA3 0 0.775
-VT4 TA4 0 0.825
-VT5 TA5 0 0.875
-VT6 TA6 0 0.925
-VT7 TA7 0 0.975
-VT8 TA8 0 1.025
-VB1 TB1 0 1.025
-VB2 TB2 0 0.975
-VB3 TB3 0 0.925
-VB4 TB4 0 0.875
-VB5 TB5 0 0.825
-VB6 TB6 0 0.775
-VB7 TB7 0 0.725
-VB8 TB8 0 0.675
+* ladder and bias as in the core
+VT reft_src 0 1.075
+VB refb_src 0 0.625
+RT reft_src REFT 1
+RB refb_src REFB 1
+XL REFT REFB TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TC VSS ref_ladder
+IB VDDA IBIAS 50u
+XB IBIAS VBN VBD VDDA VSS bias
 VCAL CAL_EN 0 0
 VS0 CAL_SEL0 0 0
 VS1 CAL_SEL1 0 0
@@ -41,11 +34,22 @@ RINP inp_src INP 50
 RINN inn_src INN 50
 
 X1 INP INN TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2
-+ TRK TRKB HP HN VDDA VDDD 0 track_hold
++ TRK TRKB HP HN VDDA VDDD VSS track_hold
 
-* 11 preamp1 inputs per side
-XLP HP 0 cap_cmim w=14.8e-6 l=14.8e-6 m=1
-XLN HN 0 cap_cmim w=14.8e-6 l=14.8e-6 m=1
+* hold line as in the core
+XWP HP VSS cparasitic c=60f
+XWN HN VSS cparasitic c=60f
+XP0 HP HN TA0 TB0 o0p o0n VBN VDDA VSS preamp1
+XP1 HP HN TA1 TB1 o1p o1n VBN VDDA VSS preamp1
+XP2 HP HN TA2 TB2 o2p o2n VBN VDDA VSS preamp1
+XP3 HP HN TA3 TB3 o3p o3n VBN VDDA VSS preamp1
+XP4 HP HN TA4 TB4 o4p o4n VBN VDDA VSS preamp1
+XP5 HP HN TA5 TB5 o5p o5n VBN VDDA VSS preamp1
+XP6 HP HN TA6 TB6 o6p o6n VBN VDDA VSS preamp1
+XP7 HP HN TA7 TB7 o7p o7n VBN VDDA VSS preamp1
+XP8 HP HN TA8 TB8 o8p o8n VBN VDDA VSS preamp1
+XP9 HP HN TA9 TB9 o9p o9n VBN VDDA VSS preamp1
+XPC HP HN TC TC ocp ocn VBN VDDA VSS preamp1
 
 * Second copy held in track after a 4 ns hold phase, which recharges its
 * bootstrap after the power-up, for the small-signal time constant: from
@@ -58,9 +62,20 @@ VINN2 inn2_src 0 pwl(0 1.05 7n 1.050 7.01n 1.046 8n 1.046 8.01n 0.950 9n 0.950 9
 RINP2 inp2_src INP2 50
 RINN2 inn2_src INN2 50
 X2 INP2 INN2 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2
-+ TRK2 TRKB2 HP2 HN2 VDDA VDDD 0 track_hold
-XLP2 HP2 0 cap_cmim w=14.8e-6 l=14.8e-6 m=1
-XLN2 HN2 0 cap_cmim w=14.8e-6 l=14.8e-6 m=1
++ TRK2 TRKB2 HP2 HN2 VDDA VDDD VSS track_hold
+XWTP HP2 VSS cparasitic c=60f
+XWTN HN2 VSS cparasitic c=60f
+XPT0 HP2 HN2 TA0 TB0 oT0p oT0n VBN VDDA VSS preamp1
+XPT1 HP2 HN2 TA1 TB1 oT1p oT1n VBN VDDA VSS preamp1
+XPT2 HP2 HN2 TA2 TB2 oT2p oT2n VBN VDDA VSS preamp1
+XPT3 HP2 HN2 TA3 TB3 oT3p oT3n VBN VDDA VSS preamp1
+XPT4 HP2 HN2 TA4 TB4 oT4p oT4n VBN VDDA VSS preamp1
+XPT5 HP2 HN2 TA5 TB5 oT5p oT5n VBN VDDA VSS preamp1
+XPT6 HP2 HN2 TA6 TB6 oT6p oT6n VBN VDDA VSS preamp1
+XPT7 HP2 HN2 TA7 TB7 oT7p oT7n VBN VDDA VSS preamp1
+XPT8 HP2 HN2 TA8 TB8 oT8p oT8n VBN VDDA VSS preamp1
+XPT9 HP2 HN2 TA9 TB9 oT9p oT9n VBN VDDA VSS preamp1
+XPTC HP2 HN2 TC TC oTcp oTcn VBN VDDA VSS preamp1
 
 * 10 fC into HP in the last hold phase, for the node capacitance
 IQ 0 HP pulse(0 10u 49.7n 10p 10p 1n 100n)
