@@ -1,6 +1,6 @@
 * track_hold: track time constant over the input range
 
-* Integration: Gear, reltol 1e-5, step limit 5 ps, from zero.
+* Integration: Gear, reltol 1e-5, step limit 5 ps.
 .options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
@@ -80,9 +80,7 @@ XPTC HP2 HN2 TC TC oTcp oTcn VBN VDDA VSS preamp1
 * 10 fC into HP in the last hold phase, for the node capacitance
 IQ 0 HP pulse(0 10u 49.7n 10p 10p 1n 100n)
 
-* The operating point at cold does not converge with the bootstrap nodes
-* floating, so the run starts from zero.
-.tran 2p 51n 0 5p uic
+.tran 2p 51n 0 5p
 .save v(TRK) v(HP) v(HN) v(inp_src) v(inn_src) v(HP2) v(HN2)
 
 .control
