@@ -7,8 +7,9 @@ VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
 VSS VSS 0 0
 
-* clock and phases
-VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+* Clock and phases. The clock starts high, so that every bootstrap starts in hold,
+* where its nodes have a DC path; the operating point failed at cold otherwise.
+VCLK clk_src 0 pulse({vdd} 0 2.5n 50p 50p 1.95n 4n)
 RCLK clk_src CLK 50
 XCK CLK TRK TRKB STB VCKD 0 clock_gen
 XLS STB 0 cparasitic c=700f

@@ -1,15 +1,16 @@
 * track_hold: HD3 of held samples, 120 MHz full-scale input at 250 MS/s
 
 * Integration: Gear, reltol 1e-5, step limit 10 ps.
-.options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
+.options method=gear rshunt=1e12 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
 VDH VDDH 0 {vdd}
 VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
 VSS VSS 0 0
 
-* clock and phases
-VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
+* Clock and phases. The clock starts high, so that every bootstrap starts in hold,
+* where its nodes have a DC path; the operating point failed at cold otherwise.
+VCLK clk_src 0 pulse({vdd} 0 2.5n 50p 50p 1.95n 4n)
 RCLK clk_src CLK 50
 XCK CLK TRK TRKB STB VCKD 0 clock_gen
 XLS STB 0 cparasitic c=700f

@@ -49,4 +49,41 @@ nodes (11 preamp1, 60 fF of wire per node), the ladder from REFT and REFB source
 clock_gen, and a 50 ohm source per input. The figures are the worst over the input
 range (0.65 to 1.05 V on each input, or the eight tap pairs).
 
-RESULTS_TABLE
+| figure | limit | tt | slow | cold | bench |
+|---|---|---|---|---|---|
+| cm_step_mv | 25 | 2.33 | 1.47 | 1.47 | track_hold_pedestal.sp |
+| gain_error_pct | 1 | 0.061 | −0.292 | −0.174 | track_hold_pedestal.sp |
+| tau_max_ps | 100 | not run | not run | 99.1 | track_hold_tau.sp |
+| residual_max_mv (100 mV step) | | not run | not run | 6.39 | track_hold_tau.sp |
+| hold_node_ff | | not run | not run | 585 | track_hold_tau.sp |
+| hd3_dbc | −48 | not run | not run | HD3_COLD | track_hold_hd3.sp |
+| power_uw (hold, clock_gen, bias) | about 1500 at tt | not run | not run | POWER_COLD | track_hold_hd3.sp |
+| tap_settle_mv | 1.25 | 6.45 | SLOW_SETTLE | not run | track_hold_cal.sp |
+| trim_vs_normal_mv | 0.5 | 0.71 | SLOW_TVN | not run | track_hold_cal.sp |
+
+The runs are ped6-tt, ped-slow and ped-cold, tau-cold, hd3-cold2, cal-tt and cal-slow2 in
+build/runs of the worktree. ped6-tt, ped-slow and cal-tt started with the clock low,
+the later runs with the clock high (see the benches). Normal mode does not depend on the select bootstraps,
+which are all open while CAL_EN is low, so the pedestal and tau figures were taken
+on the cell before the select start fix (hold-select-start.md) and hold for the
+final cell. cal-tt was also run on that earlier cell, whose select differs only in
+the start devices, which worked at tt. The operating point of `track_hold_hd3.sp`
+did not converge at cold with KLU (a singular matrix at an internal node of the
+clock_gen nand2), so that bench runs with the default solver.
+
+## Open points
+
+The hold nodes end the track phase in trim mode up to 6.4 mV below their taps at
+tt, against 1.25 mV. The two nodes of a pair differ by at most 0.7 mV, because the
+error comes from the bootstrap supply refill pulling both taps of the pair
+(hold-boot-refill.md). The held difference in trim mode is larger than in normal
+mode by 0.14 mV at P0 up to 0.71 mV at P7 at tt, against 0.5 mV, and it keeps the
+sign of the tap pair. Part of it comes from the supply bus of the higher tap
+sagging further (5.5 mV more at P7), which leaves that side's switch less gate
+drive, but the cause has not been isolated. A slightly smaller cross cap in the
+calibration copy would cancel the gain-like part at one corner. We have not tried
+that, because the sag differs between corners.
+
+The static select bootstraps hold their gates for as long as a code stays, with
+nothing to replace what leaks away. The benches keep each code for 20 ns, and a
+search keeps a code for a few cycles, so the droop has not been measured.
