@@ -56,10 +56,10 @@ range (0.65 to 1.05 V on each input, or the eight tap pairs).
 | tau_max_ps | 100 | not run | not run | 99.1 | track_hold_tau.sp |
 | residual_max_mv (100 mV step) | | not run | not run | 6.39 | track_hold_tau.sp |
 | hold_node_ff | | not run | not run | 585 | track_hold_tau.sp |
-| hd3_dbc | −48 | not run | not run | HD3_COLD | track_hold_hd3.sp |
-| power_uw (hold, clock_gen, bias) | about 1500 at tt | not run | not run | POWER_COLD | track_hold_hd3.sp |
-| tap_settle_mv | 1.25 | 6.45 | SLOW_SETTLE | not run | track_hold_cal.sp |
-| trim_vs_normal_mv | 0.5 | 0.71 | SLOW_TVN | not run | track_hold_cal.sp |
+| hd3_dbc | −48 | not run | not run | −43.6 | track_hold_hd3.sp |
+| power_uw (hold, clock_gen, bias) | about 1500 at tt | not run | not run | 590 | track_hold_hd3.sp |
+| tap_settle_mv | 1.25 | 6.45 | 7.98 | not run | track_hold_cal.sp |
+| trim_vs_normal_mv | 0.5 | 0.71 | 2.21 | not run | track_hold_cal.sp |
 
 The runs are ped6-tt, ped-slow and ped-cold, tau-cold, hd3-cold2, cal-tt and cal-slow2 in
 build/runs of the worktree. ped6-tt, ped-slow and cal-tt started with the clock low,
@@ -73,6 +73,13 @@ clock_gen nand2), so that bench runs with the default solver.
 
 ## Open points
 
+HD3 at 120 MHz is −43.6 dBc at cold against −48 dBc, with HD2 at −48.8 dBc and a
+held amplitude of 389 mV for 400 mV. The track time constant there runs from 55 ps
+at the bottom of the range to 99 ps at the top, and that spread at 120 MHz sets the
+distortion. A wider main switch, or more help from the PMOS at the top of the range,
+would flatten it at the cost of charge on the hold node. The 100 mV step also leaves
+6.4 mV at the sampling edge at cold (residual_max_mv).
+
 The hold nodes end the track phase in trim mode up to 6.4 mV below their taps at
 tt, against 1.25 mV. The two nodes of a pair differ by at most 0.7 mV, because the
 error comes from the bootstrap supply refill pulling both taps of the pair
@@ -82,7 +89,10 @@ sign of the tap pair. Part of it comes from the supply bus of the higher tap
 sagging further (5.5 mV more at P7), which leaves that side's switch less gate
 drive, but the cause has not been isolated. A slightly smaller cross cap in the
 calibration copy would cancel the gain-like part at one corner. We have not tried
-that, because the sag differs between corners.
+that, because the sag differs between corners. At slow the trim-mode held difference
+exceeds the tap pair by up to 1.27 mV (P7), while the normal-mode one falls short of
+the input by up to 0.94 mV, so the two differ by up to 2.21 mV at P7 (run
+cal-slow2).
 
 The static select bootstraps hold their gates for as long as a code stays, with
 nothing to replace what leaks away. The benches keep each code for 20 ns, and a
