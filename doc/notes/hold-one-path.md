@@ -61,13 +61,13 @@ range (0.65 to 1.05 V on each input, or the eight tap pairs).
 | tap_settle_mv | 1.25 | 6.45 | 7.98 | not run | track_hold_cal.sp |
 | trim_vs_normal_mv | 0.5 | 0.71 | 2.21 | not run | track_hold_cal.sp |
 
-The runs are ped6-tt, ped-slow and ped-cold, tau-cold, hd3-cold2, cal-tt and cal-slow2 in
-build/runs of the worktree. ped6-tt, ped-slow and cal-tt started with the clock low,
-the later runs with the clock high (see the benches). Normal mode does not depend on the select bootstraps,
-which are all open while CAL_EN is low, so the pedestal and tau figures were taken
-on the cell before the select start fix (hold-select-start.md) and hold for the
-final cell. cal-tt was also run on that earlier cell, whose select differs only in
-the start devices, which worked at tt. The operating point of `track_hold_hd3.sp`
+The runs are ped6-tt, ped-slow, ped-cold, tau-cold, hd3-cold2, cal-tt and
+cal-slow2 in build/runs of the worktree. ped6-tt, ped-slow and cal-tt started with
+the clock low, the later runs with the clock high. ped6-tt, ped-slow, tau-cold and
+cal-tt ran on the cell before the select start fix (hold-select-start.md). Normal
+mode does not depend on the select bootstraps, which are all open while CAL_EN is
+low, so their figures hold for the final cell. For cal-tt the earlier select
+differs only in its start devices, which worked at tt. The operating point of `track_hold_hd3.sp`
 did not converge at cold with KLU (a singular matrix at an internal node of the
 clock_gen nand2), so that bench runs with the default solver.
 
