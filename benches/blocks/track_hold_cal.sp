@@ -43,7 +43,7 @@ X1 INP INN TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 CAL_E
 * hold line as in the core
 XWP HP VSS cparasitic c=60f
 XWN HN VSS cparasitic c=60f
-XP0 HP HN TA0 TB0 o0p o0n VBN VDDA VSS preamp1
+XP0 HP HN TA0 TB0 o0p o0n VBN VDDA VSS preamp1_edge
 XP1 HP HN TA1 TB1 o1p o1n VBN VDDA VSS preamp1
 XP2 HP HN TA2 TB2 o2p o2n VBN VDDA VSS preamp1
 XP3 HP HN TA3 TB3 o3p o3n VBN VDDA VSS preamp1
@@ -52,7 +52,7 @@ XP5 HP HN TA5 TB5 o5p o5n VBN VDDA VSS preamp1
 XP6 HP HN TA6 TB6 o6p o6n VBN VDDA VSS preamp1
 XP7 HP HN TA7 TB7 o7p o7n VBN VDDA VSS preamp1
 XP8 HP HN TA8 TB8 o8p o8n VBN VDDA VSS preamp1
-XP9 HP HN TA9 TB9 o9p o9n VBN VDDA VSS preamp1
+XP9 HP HN TA9 TB9 o9p o9n VBN VDDA VSS preamp1_edge
 XPC HP HN TC TC ocp ocn VBN VDDA VSS preamp1
 
 .tran 5p 238n 0 10p
