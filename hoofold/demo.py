@@ -33,7 +33,7 @@ def sampling_measures(setup):
 
 def main():
     folder = spice.ROOT / "build" / "demo"
-    print("hoofold demo: tt corner, schematic netlists, ngspice runs in", folder)
+    print("hoofold demo: tt corner, schematic cells with the extracted trim_preamp, ngspice runs in", folder)
     try:
         setup = bench.Setup("tt", None, folder)
         started = step("trim search on the short netlist, P0 to P7 (about 3 minutes)")
