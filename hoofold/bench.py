@@ -15,7 +15,7 @@ from . import encoder, measure, record, spice
 from .spice import ROOT, SpiceError
 
 PERIOD = 4e-9
-FIRST_EDGE = 1e-9
+FIRST_EDGE = 3e-9
 CM = 0.85
 LSB = 12.5e-3
 PREAMPS = 8
@@ -89,8 +89,10 @@ def stimulus(setup, top, ramp=None):
         "rrefb refb_source REFB 1",
         "ibias VDDA IBIAS 50u",
         "",
-        "* 250 MHz clock, 50 ps edges, 50 ohm",
-        f"vclk clk_source 0 pulse(0 {vdd} {FIRST_EDGE - 25e-12:.4g} 50p 50p 1.95n 4n)",
+        "* 250 MHz clock, 50 ps edges, 50 ohm. DC sweeps see it low, so the hold nodes track.",
+        "* A transient starts it high, so that its operating point is found in hold, where",
+        "* every bootstrap node of track_hold is driven.",
+        f"vclk clk_source 0 dc 0 pulse({vdd} 0 {FIRST_EDGE - 2.025e-9:.4g} 50p 50p 1.95n 4n)",
         "rclk clk_source CLK 50",
         "",
         "* input: 100 ohm differential source around 0.85 V; vdiff sets half the difference",

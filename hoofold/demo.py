@@ -26,8 +26,9 @@ def sampling_measures(setup):
     first = bench.WARMUP_CYCLES + 1
     lines = []
     for sample in range(SAMPLES):
-        lines.append(f"meas tran sampling_delay_{sample} trig v(clk) val={half} rise={first + sample} "
+        lines.append(f"meas tran delay_{sample} trig v(clk) val={half} rise={first + sample} "
                      f"targ v(xdut.xfront.trk) val={half} fall={first + sample}")
+        lines.append(f"echo sampling_delay_{sample} = $&delay_{sample}")
     return lines
 
 
