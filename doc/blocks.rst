@@ -4,7 +4,9 @@ Block interfaces
 Every leaf cell is an xschem schematic in ``cells/``, netlisted by ``make netlist``
 into ``build/netlist/CELL.spice``. ``spice/hoofold_core.spice`` wires them together.
 The subcircuit port order below is the one the core instantiates, so a schematic
-must place its pins in this order.
+must place its pins in this order. trim_preamp is also drawn, by ``layout/trim_preamp.tcl``
+(``make layout``), and every converter bench simulates its extraction, which keeps the
+schematic's port order. Its 20 fF routes to the folders are wire loads in the core.
 
 All devices are ``sg13_lv_nmos``/``sg13_lv_pmos``, ``rppd``, ``rsil`` and ``cap_cmim``.
 Long nets carry the kit's ``cparasitic`` as an estimated wire load. Analog cells run
@@ -31,6 +33,7 @@ track_hold     INP INN TA1 … TA8 TB1 … TB8 CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2
 clock_gen      CLK TRK TRKB STB VDDD VSS
 bias           IBIAS VBN VBD VDDA VSS
 preamp1        INP INN REFA REFB OUTP OUTN VBN VDDA VSS
+preamp1_edge   INP INN REFA REFB OUTP OUTN VBN VDDA VSS (E0 and E1)
 trim_preamp    INP INN OUTP OUTN D0 D1 D2 D3 VBN VBD VDDA VDDD VSS
 folder         INAP INAN INBP INBN INCP INCN OUTP OUTN VBN VDDA VSS
 interp_ring    TP0 … TP31 TN0 … TN31 VSS
