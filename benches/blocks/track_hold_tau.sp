@@ -1,14 +1,14 @@
 * track_hold: track time constant over the input range
 
 * Integration: Gear, reltol 1e-5, step limit 5 ps.
-.options method=gear rshunt=1e12 reltol=1e-5 vntol=1u
+.options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
 VSS VSS 0 0
 
 * clock and phases
-VCLK clk_src 0 pulse({vdd} 0 2.5n 50p 50p 1.95n 4n)
+VCLK clk_src 0 pulse(0 {vdd} 0.5n 50p 50p 1.95n 4n)
 RCLK clk_src CLK 50
 XCK CLK TRK TRKB STB VCKD 0 clock_gen
 XLS STB 0 cparasitic c=700f
@@ -89,10 +89,8 @@ let half = 0.6
 let residual_max = 0
 
 * clocked copy: error left at the sampling edge after a 100 mV step
-* The clock starts high, so that the operating point is found in hold, and TRK's first
-* fall comes one cycle later than a clock that starts low would give.
 foreach rise 4 6 8 10 12
-  let fall = $rise
+  let fall = $rise + 1
   meas tran stop when v(trk)=half fall=$&fall
   let last = stop - 20p
   meas tran final_p find v(inp_src) at=$&last
