@@ -29,6 +29,13 @@ INTEGRATION = "method=gear reltol=2e-3"
 TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
 
 
+# 1 Gohm from every node to ground ties down the bootstrap islands of track_hold, which
+# have no DC path of their own. With 1 Tohm the operating point failed on the short netlist
+# at tt with the clock high, and on the whole core at tt with it low; 1 Gohm on a hold node
+# of 0.77 pF droops it by under 3 uV in a hold phase.
+RSHUNT = "1e9"
+
+
 def tran(stop):
     return f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_MAX_STEP}"
 
@@ -72,7 +79,7 @@ class Setup:
         self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n' for name in ("hoofold_core.spice", "comparator_load.spice"))
 
     def deck(self, title, body):
-        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt=1e12\n{body}\n.end\n"
+        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={RSHUNT}\n{body}\n.end\n"
 
 
 def stimulus(setup, top, ramp=None):

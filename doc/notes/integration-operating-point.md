@@ -1,0 +1,25 @@
+# Converter benches: operating point with the one-path track-and-hold
+
+## Seen
+
+With the one-path track_hold merged, the whole ramp at tt stopped in its first part:
+"Transient op failed, timestep too small ... trouble with node reft", with the input at
+−425 mV. Starting every transient with the clock high cured the whole core, but the trim
+search on the short netlist then failed the same way at tt with the input at 0 V, in the
+demo and in the first CI attempt (ramp search and several residual seeds).
+
+## Cause
+
+The bootstrap caps of the two sampling switches and of the tap selects form islands with
+no DC path of their own. Only the rshunt resistors tie them down, and at 1 Tohm the
+operating point of the whole converter was ill-conditioned: whether it converged
+depended on the clock level, the input and the netlist.
+
+## Fix
+
+The benches start the clock high for a transient, so that every bootstrap starts in hold
+where its nodes are driven, and low for DC sweeps (the source has a separate dc value),
+so that the hold nodes track. rshunt is 1 Gohm. With both, the operating point converged
+on the whole core at all four corners and inputs from −425 to +400 mV, and on the short
+netlist at all four corners and for seeds 1, 3, 7, 12 and 19 at tt. A 1 Gohm shunt droops
+a 0.77 pF hold node by under 3 µV in a hold phase.
