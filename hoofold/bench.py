@@ -29,11 +29,12 @@ INTEGRATION = "method=gear reltol=2e-3"
 TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
 
 
-# 1 Gohm from every node to ground ties down the bootstrap islands of track_hold, which
+# 10 Mohm from every node to ground ties down the bootstrap islands of track_hold, which
 # have no DC path of their own. With 1 Tohm the operating point failed on the short netlist
-# at tt with the clock high, and on the whole core at tt with it low; 1 Gohm on a hold node
-# of 0.77 pF droops it by under 3 uV in a hold phase.
-RSHUNT = "1e9"
+# and on the whole core, and with 1 Gohm the DC sweeps still failed for some seeds. 10 Mohm
+# droops a 0.77 pF hold node by 0.03% of its voltage in a hold phase and takes under 0.2%
+# of any bias current.
+RSHUNT = "1e7"
 
 
 def tran(stop):

@@ -19,7 +19,10 @@ depended on the clock level, the input and the netlist.
 
 The benches start the clock high for a transient, so that every bootstrap starts in hold
 where its nodes are driven, and low for DC sweeps (the source has a separate dc value),
-so that the hold nodes track. rshunt is 1 Gohm. With both, the operating point converged
-on the whole core at all four corners and inputs from −425 to +400 mV, and on the short
-netlist at all four corners and for seeds 1, 3, 7, 12 and 19 at tt. A 1 Gohm shunt droops
-a 0.77 pF hold node by under 3 µV in a hold phase.
+so that the hold nodes track. With rshunt at 1 Gohm the transients converged on the whole
+core at all four corners and inputs from −425 to +400 mV, and on the short netlist at all
+four corners and for seeds 1, 3, 7, 12 and 19 at tt, but the next CI attempt stopped in
+the residual's DC sweep of seed 2 at tt. rshunt is now 10 Mohm. The DC sweep of seeds 1
+to 6 at tt and seed 1 at slow then converged, and so did the transients on both netlists
+at tt. 10 Mohm droops a 0.77 pF hold node by 0.03% of its voltage in a 2 ns hold phase
+and takes under 0.2% of any bias current.
