@@ -29,12 +29,12 @@ INTEGRATION = "method=gear reltol=2e-3"
 TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
 
 
-# 10 Mohm from every node to ground ties down the bootstrap islands of track_hold, which
-# have no DC path of their own. With 1 Tohm the operating point failed on the short netlist
-# and on the whole core, and with 1 Gohm the DC sweeps still failed for some seeds. 10 Mohm
-# droops a 0.77 pF hold node by 0.03% of its voltage in a hold phase and takes under 0.2%
-# of any bias current.
-RSHUNT = "1e7"
+# Every node has a resistor to ground (rshunt), which ties down the bootstrap islands of
+# track_hold that have no DC path of their own. Transients take 1 Gohm, which is of the
+# order of junction leakage when hot: 10 Mohm let the static select bootstraps droop and
+# the trim search then ran every code to its end. DC sweeps take 10 Mohm, because with
+# 1 Gohm some seeds stopped in the sweep with a timestep too small.
+RSHUNT_TRANSIENT, RSHUNT_DC = "1e9", "1e7"
 
 
 def tran(stop):
@@ -79,8 +79,8 @@ class Setup:
         self.includes += f'.include "{kit}"\n'
         self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n' for name in ("hoofold_core.spice", "comparator_load.spice"))
 
-    def deck(self, title, body):
-        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={RSHUNT}\n{body}\n.end\n"
+    def deck(self, title, body, rshunt=RSHUNT_TRANSIENT):
+        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={rshunt}\n{body}\n.end\n"
 
 
 def stimulus(setup, top, ramp=None):
@@ -338,13 +338,25 @@ def residual(setup):
     body = stimulus(setup, "hoofold_chain") + "\n.save v(fine0) v(fine8) v(fine16) v(fine24) v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
         " ".join(f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)) + " " + \
         " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
-    control = ["set noaskquit"] + timing_vectors() + untrimmed_control(setup) + start_transient() + searches(setup)
-    control += ["alter vcal_en dc = 0"]
+    sweeps = ["set noaskquit"] + untrimmed_control(setup)
+    deck = setup.deck("untrimmed crossings on the short netlist", body + "\n.control\n" + "\n".join(sweeps) + "\n.endc",
+                      rshunt=RSHUNT_DC)
+    found = spice.figures(spice.run(deck, setup.folder / "untrimmed", "untrimmed", minutes=30))
+    missing = [f"tap_p{k}" for k in range(PREAMPS) if f"tap_p{k}" not in found]
+    if missing:
+        raise SpiceError(f"the untrimmed run printed no {', '.join(missing)}")
+
+    # The transient runs the very same netlist with the same seed, so every device keeps its
+    # draw, and it takes the tap levels of the DC run as numbers.
+    control = ["set noaskquit"] + [f"set tap_p{k} = {found[f'tap_p{k}']:.6f}" for k in range(PREAMPS)]
+    for k in range(PREAMPS):
+        control += fixed_code_alters(k, 8, setup.vdd)
+    control += timing_vectors() + start_transient() + searches(setup) + ["alter vcal_en dc = 0"]
     for k in range(PREAMPS):
         control += bisection_control(setup, k)
     deck = setup.deck("trim residual on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
     text = spice.run(deck, setup.folder / "residual", "residual", minutes=60)
-    found = spice.figures(text)
+    found |= spice.figures(text)
     codes, flags = parse_search(text)
     errors, held, untrimmed = [], [], []
     for k in range(PREAMPS):
@@ -394,7 +406,7 @@ def trim_range(setup):
                         f"let crossing_p{k}_c{code} = 2000*half_p{k}_c{code}",
                         f"echo crossing_p{k}_c{code} = $&crossing_p{k}_c{code}"]
         control += fixed_code_alters(k, 8, setup.vdd)
-    deck = setup.deck("trim range of P0 to P7", body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    deck = setup.deck("trim range of P0 to P7", body + "\n.control\n" + "\n".join(control) + "\n.endc", rshunt=RSHUNT_DC)
     text = spice.run(deck, setup.folder / "trim_range", "trim_range", minutes=30)
     found = spice.figures(text)
     figures, sides, steps = {}, [], []

@@ -22,7 +22,10 @@ where its nodes are driven, and low for DC sweeps (the source has a separate dc 
 so that the hold nodes track. With rshunt at 1 Gohm the transients converged on the whole
 core at all four corners and inputs from −425 to +400 mV, and on the short netlist at all
 four corners and for seeds 1, 3, 7, 12 and 19 at tt, but the next CI attempt stopped in
-the residual's DC sweep of seed 2 at tt. rshunt is now 10 Mohm. The DC sweep of seeds 1
-to 6 at tt and seed 1 at slow then converged, and so did the transients on both netlists
-at tt. 10 Mohm droops a 0.77 pF hold node by 0.03% of its voltage in a 2 ns hold phase
-and takes under 0.2% of any bias current.
+the residual's DC sweep of seed 2 at tt. With 10 Mohm the DC sweep of seeds 1 to 6 at tt and seed 1 at slow converged, but the
+trim search of the demo then ran every code to 0 or 15. The static bootstraps of the tap
+selects hold their gates for the whole search of a preamp, and 10 Mohm (120 nA at 1.2 V)
+drained them. Transients now take 1 Gohm, which is of the order of hot junction leakage,
+and DC sweeps take 10 Mohm. The residual bench runs its DC sweeps in a deck of their own
+and passes the tap levels to its transient as numbers. The droop of the held select gates
+from real leakage over a whole trim is not simulated yet.
