@@ -32,9 +32,10 @@ TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
 # Every node has a resistor to ground (rshunt), which ties down the bootstrap islands of
 # track_hold that have no DC path of their own. Transients take 1 Gohm, which is of the
 # order of junction leakage when hot: 10 Mohm let the static select bootstraps droop and
-# the trim search then ran every code to its end. DC sweeps take 10 Mohm, because with
-# 1 Gohm some seeds stopped in the sweep with a timestep too small.
-RSHUNT_TRANSIENT, RSHUNT_DC = "1e9", "1e7"
+# the trim search then ran every code to its end. DC sweeps take 100 Gohm: with 1 Gohm the
+# sweep of seed 2 stopped with a timestep too small, and with 10 Mohm the shunt on the
+# undriven gate of the sampling switch moved the DC crossings out of their windows.
+RSHUNT_TRANSIENT, RSHUNT_DC = "1e9", "1e11"
 
 
 def tran(stop):

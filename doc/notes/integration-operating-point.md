@@ -22,10 +22,16 @@ where its nodes are driven, and low for DC sweeps (the source has a separate dc 
 so that the hold nodes track. With rshunt at 1 Gohm the transients converged on the whole
 core at all four corners and inputs from −425 to +400 mV, and on the short netlist at all
 four corners and for seeds 1, 3, 7, 12 and 19 at tt, but the next CI attempt stopped in
-the residual's DC sweep of seed 2 at tt. With 10 Mohm the DC sweep of seeds 1 to 6 at tt and seed 1 at slow converged, but the
-trim search of the demo then ran every code to 0 or 15. The static bootstraps of the tap
-selects hold their gates for the whole search of a preamp, and 10 Mohm (120 nA at 1.2 V)
-drained them. Transients now take 1 Gohm, which is of the order of hot junction leakage,
-and DC sweeps take 10 Mohm. The residual bench runs its DC sweeps in a deck of their own
-and passes the tap levels to its transient as numbers. The droop of the held select gates
-from real leakage over a whole trim is not simulated yet.
+the residual's DC sweep of seed 2 at tt. With 10 Mohm the DC sweeps then moved, because in a DC sweep the sampling switch's
+boosted gate has no drive and the hold node follows the input only through the PMOS of
+the switch, which a 10 Mohm shunt pulls off. The untrimmed crossing of P0 left its window
+for several seeds. The trim search of the demo also ran every code to 0 or 15, because
+the static bootstraps of the tap selects hold their gates for the whole search of a
+preamp, and 10 Mohm (120 nA at 1.2 V) drained them.
+
+Transients now take 1 Gohm, which is of the order of hot junction leakage, and DC sweeps
+take 100 Gohm. For seed 2 at tt the untrimmed crossings with 10, 100 and 1000 Gohm agree
+within 0.02 mV, and the demo's search at tt gives codes 9 7 8 8 8 8 8 8 again. The residual
+bench runs its DC sweeps in a deck of their own and passes the tap levels to its transient
+as numbers. The droop of the held select gates from real leakage over a whole trim is not
+simulated.
