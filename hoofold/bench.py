@@ -270,6 +270,31 @@ READ_AFTER_EDGE = 3.5e-9
 HOLD_PROBE_AFTER_EDGE = 2.0e-9
 
 
+# Half the differential input at the ends of the DC sweeps, beyond every trimmed crossing
+# at codes 0 and 15 at every corner.
+SWEEP_SPAN = 0.205
+
+
+def crossing_sweeps(setup, code, name):
+    """DC crossings of P0 to P7 with every trimmed preamp at one code. Each sweep starts at
+    0 V, where the operating point converges, and walks out to one end of the range, so that
+    every point starts from its neighbour's solution: a fresh operating point far out in the
+    range failed for some seeds. Going down, each observed node crosses first at P0 to P3,
+    and going up at P4 to P7."""
+    lines = []
+    for k in range(PREAMPS):
+        lines += fixed_code_alters(k, code, setup.vdd)
+    for side, preamps in ((-1, range(0, 4)), (1, range(4, 8))):
+        lines += [f"dc vdiff 0 {side * SWEEP_SPAN:.4f} {side * float(DC_STEP[:-1]) / 1000:.4f}"]
+        for k in preamps:
+            node = observing_comparator(k)
+            lines += [f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
+                      f"meas dc half_{name}_p{k} when difference=0",
+                      f"let {name}_p{k} = 2000*half_{name}_p{k}",
+                      f"echo {name}_p{k} = $&{name}_p{k}"]
+    return lines
+
+
 def untrimmed_control(setup):
     """Tap pair levels, and the DC crossings of P0 to P7 at code 8 with the clock held low so
     that the hold node tracks."""
@@ -280,15 +305,7 @@ def untrimmed_control(setup):
     for k in range(PREAMPS):
         lines += [f"let tap_p{k} = 1000*(v(xdut.xfront.ta{k + 1}) - v(xdut.xfront.tb{k + 1}))", f"echo tap_p{k} = $&tap_p{k}",
                   f"set tap_p{k} = $&tap_p{k}"]
-    for k in range(PREAMPS):
-        node = observing_comparator(k)
-        low, high = (tap_mv(k) - 25) / 2e3, (tap_mv(k) + 25) / 2e3
-        lines += [f"dc vdiff {low:.6f} {high:.6f} {DC_STEP}",
-                  f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
-                  f"meas dc untrimmed_half_p{k} when difference=0",
-                  f"let untrimmed_p{k} = 2000*untrimmed_half_p{k}",
-                  f"echo untrimmed_crossing_p{k} = $&untrimmed_p{k}"]
-    return lines
+    return lines + crossing_sweeps(setup, 8, "untrimmed_crossing")
 
 
 def bisection_loop(setup, k, steps):
@@ -386,34 +403,20 @@ def residual(setup):
 
 RANGE_CODES = (0, 7, 8, 15)
 
-# Each sweep is centred where a step of 2.6 mV puts that code's crossing, and spans 25 mV
-# either side, which holds the steps of every corner with the chain's systematic offset.
-# A crossing outside its window fails the run, because meas finds nothing.
-RANGE_NOMINAL_STEP_MV, RANGE_HALF_WINDOW_MV = 2.6, 25.0
 
 
 def trim_range(setup):
     body = stimulus(setup, "hoofold_chain")
     control = ["set noaskquit"]
-    for k in range(PREAMPS):
-        node = observing_comparator(k)
-        for code in RANGE_CODES:
-            centre = tap_mv(k) + (code - 7.5) * RANGE_NOMINAL_STEP_MV
-            low, high = (centre - RANGE_HALF_WINDOW_MV) / 2e3, (centre + RANGE_HALF_WINDOW_MV) / 2e3
-            control += fixed_code_alters(k, code, setup.vdd)
-            control += [f"dc vdiff {low:.6f} {high:.6f} {DC_STEP}",
-                        f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
-                        f"meas dc half_p{k}_c{code} when difference=0",
-                        f"let crossing_p{k}_c{code} = 2000*half_p{k}_c{code}",
-                        f"echo crossing_p{k}_c{code} = $&crossing_p{k}_c{code}"]
-        control += fixed_code_alters(k, 8, setup.vdd)
+    for code in RANGE_CODES:
+        control += crossing_sweeps(setup, code, f"crossing_c{code}")
     deck = setup.deck("trim range of P0 to P7", body + "\n.control\n" + "\n".join(control) + "\n.endc", rshunt=RSHUNT_DC)
     text = spice.run(deck, setup.folder / "trim_range", "trim_range", minutes=30)
     found = spice.figures(text)
     figures, sides, steps = {}, [], []
     for k in range(PREAMPS):
         try:
-            crossing = {code: found[f"crossing_p{k}_c{code}"] for code in RANGE_CODES}
+            crossing = {code: found[f"crossing_c{code}_p{k}"] for code in RANGE_CODES}
         except KeyError as missing:
             raise SpiceError(f"the trim range run printed no {missing.args[0]}") from None
         middle = (crossing[7] + crossing[8]) / 2
