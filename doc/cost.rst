@@ -1,51 +1,114 @@
 Simulation cost
 ===============
 
-Every converter bench runs the transistor netlists in ngspice 45 with the kit's PSP
-and r3_cmc models, one thread a run, KLU and Gear integration. The cost of a bench
-is its count of clock cycles times the CPU time of one cycle.
+Every converter bench runs the transistor netlists in ngspice 45 with the kit's PSP and
+r3_cmc models, one thread a run, each run in its own folder. The drawn trim_preamp is
+simulated from its extraction (capacitance only), and every other cell from its
+schematic. The cost of a transient bench is its count of clock cycles times the CPU time
+of one cycle, and the cost of a DC bench is its count of separate sweeps.
+
+Integration
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 44 34
+
+   * - bench
+     - integration
+     - set in
+   * - ramp, residual, power, the trim search
+     - Gear, ``reltol=2e-3``, ``tran 5p … 0 200p``, KLU, ``rshunt=1e12``
+     - ``INTEGRATION`` and ``tran()`` in ``hoofold/bench.py``
+   * - residual and trim_range DC sweeps
+     - 1 mV steps of half the differential input (2 mV at the input), KLU
+     - ``DC_STEP`` in ``hoofold/bench.py``
+   * - trim_cell (``signoff/trim_preamp.toml``)
+     - Gear, ``reltol=1e-4``, ``tran 5p 14n 0 20p``, two settling runs
+     - ``benches/trim_cell.sp``
+   * - track_hold benches
+     - Gear, ``reltol=1e-5``, ``vntol=1u``, step limit 5 to 10 ps; hd3 and tau without KLU
+     - each deck's first lines
+   * - other block benches
+     - Gear, ``reltol=1e-4``, each deck's own ``tran``
+     - each deck
+
+The converter settings were checked against the first landing's (Gear, default reltol,
+40 ps step limit) on one whole bench of each kind before they were used everywhere. The
+whole ramp at cold gave the same fewest hits (2), worst DNL (−0.536 against −0.54 LSB)
+and trim codes, and residual seed 3 at tt gave 10.19 mV at the input and 8.54 mV held,
+against 10.4 and 8.66 mV. Both runs used the first cut's cells. The trapezoidal rule is
+not used, because it moved the worst DNL of the cold ramp and stopped at slow with a
+timestep too small at REFT. The trim_range sweeps moved by 0.002 mV at cold when their
+step went from 1 to 2 mV at the input.
 
 Cost of one cycle
 -----------------
 
-=====================  =========  ==============  ==========================================
-netlist                CPU a cycle  points a cycle  run
-=====================  =========  ==============  ==========================================
-hoofold_core (whole)   9.7 s      147             14 cycles at tt, DC input, ``/usr/bin/time``
-                                                  on ngspice (136 s user), with three other
-                                                  ngspice runs on the 8-core machine
-hoofold_core (whole)   10.5 s     about 150       power bench at tt, 61 cycles in 642 s,
-                                                  five runs side by side
-hoofold_chain (short)  about 7 s  about 150       residual bench at tt, about 95 cycles and
-                                                  the DC sweeps in 728 s, five runs side by side
-=====================  =========  ==============  ==========================================
+Each figure is the CPU time of 12 clock cycles after the operating point, at tt, on this
+8-core machine while four to six other ngspice runs shared it.
 
-Without KLU the same 14 cycles of the whole core took 165 s, so KLU saves about 17%.
-The plan assumed 6 to 8 s a cycle for the whole converter. The measured figure is
-higher because the comparators (627 MOS), the track-and-hold (182 MOS with its kit
-cells) and the 150 poly resistors of the ring, ladder and loads add up to about
-1,450 devices.
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
 
-Cost of the benches
--------------------
+   * - netlist
+     - CPU a cycle
+     - points a cycle
+     - note
+   * - hoofold_core, extracted trim_preamp
+     - 10.8 s
+     - 95
+     - 140 s for the run
+   * - hoofold_core, schematic trim_preamp
+     - 8.5 s
+     - 95
+     - 110 s for the run
+   * - hoofold_chain (short netlist), extracted trim_preamp
+     - 6.4 s
+     - 97
+     - 83 s for the run
 
-=============  ================================================  ==========================
-bench          cycles                                            measured
-=============  ================================================  ==========================
-ramp           search on the short netlist (about 50 cycles),    1929 s wall at tt in two
-               then 306 samples of the whole core in four        parts side by side
-               parts, each with three cycles of warm-up          (before the split in four)
-residual       DC sweeps, about 45 cycles of search and          728 s wall at tt, no seed
-               about 45 of bisection on the short netlist
-trim_range     32 DC sweeps of 100 points on the short netlist   about 320 s at tt
-power          60 cycles of the whole core                       642 s at tt
-=============  ================================================  ==========================
+The extraction draws every tail, DAC unit and dummy of a trim_preamp as a device of its
+own (64 MOS against 25 in the schematic), so the ten cells add about 27% to a cycle of
+the whole core. The first landing measured 9.7 s a cycle of the whole core at 147 points
+with its settings.
 
-A whole ``signoff run`` holds four ramps (codes rows at every corner), 20 residual
-samples, four trim_range runs, one power run and the planted fault's four trim_range
-runs, about 32,000 s of CPU. In the CI run of the landed commit (a fresh clone,
-``.ci/run``, 8 cores) the spec check took 4284 s and the fault check 300 s, and the
-whole of CI about 78 minutes. The ramp bench took 38.4, 36.2, 36.0 and 40.3 minutes at
-tt, slow, cold and fast there, because it shared the machine with four residual
-samples and the other ramps. Both exceed what was planned (45 minutes for the whole
-run, 40 for the ramp at fast), and signoff/pending lists it as signoff_time.
+Cost of the converter benches
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 40
+
+   * - bench
+     - what it simulates
+     - measured (this session, shared machine)
+   * - ramp
+     - the search on the short netlist (about 40 cycles), then 306 samples of the whole
+       core in four runs side by side, each with three cycles of warm-up
+     - 4,190 s of CPU, 23.6 minutes at cold on the extracted cell; 2,500 s and 16.5
+       minutes on the schematic cell
+   * - residual
+     - 8 DC sweeps, about 40 cycles of search and 32 cycles of bisection on the short
+       netlist, 8 more cycles for each crossing outside the first window
+     - 894 s of CPU at tt, seed 1
+   * - trim_range
+     - 32 DC sweeps of 26 points on the short netlist
+     - 311 s at cold, 341 s at slow
+   * - power
+     - 60 cycles of the whole core
+     - CI_POWER
+   * - trim_cell
+     - DC sweeps and two 14 ns runs of one trim_preamp with its neighbours
+     - about 1 minute of CPU for the whole ``signoff run signoff/trim_preamp.toml``
+
+The block benches' CPU times are printed by ``make review``, ``make static`` and
+``make crossings`` in each result file (``cpu_s``). The longest are track_hold_tau
+(about 8 minutes), track_hold_cal (18 to 22 minutes) and track_hold_hd3 (about 9.5
+minutes). front_static takes 1 to 2 minutes and the others under 80 s.
+
+The whole run
+-------------
+
+CI_WHOLE

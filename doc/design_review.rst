@@ -50,8 +50,15 @@ Plan review
      - high
      - Bootstrapped NMOS gate on both sampling paths, common mode 0.85 V, HD3
        budget −48 dBc.
-     - ``benches/blocks/track_hold_tau.sp`` at slow and cold, and
-       ``track_hold_hd3.sp``. The largest track time constant over 0.65 to 1.05 V is 61.7 ps at slow and 60.0 ps at cold. HD3 is −79.7 dBc at tt and −77.1 dBc at slow. Met.
+     - ``benches/blocks/track_hold_tau.sp`` and ``track_hold_hd3.sp`` on the one-path
+       track_hold, with the core's loads on the hold nodes (772 fF with the edge
+       preamps). The largest track time constant over 0.65 to 1.05 V is 99.6 ps at cold,
+       at the top of the range. HD3 at 120 MHz is −43.6 dBc at cold against −48 dBc (run
+       with preamp1 on the edge taps),
+       because the second switch and the cancelling caps load the hold node and the time
+       constant now runs from 54 ps at the bottom of the range to 99.6 ps at the top
+       (``doc/notes/hold-hd3-cold.md``). The time constant is met, HD3 is open, in
+       signoff/pending as hold_hd3.
    * - R4
      - At cold, with P0 and E0 gates near 0.6 V, the NMOS tail of preamp1 had at
        most 50 mV.
@@ -170,3 +177,136 @@ Three more cases were found by reading the plan. Each held for the plan as writt
      - Model parameters come from block runs of the seed's own device draws, and
        comparator offsets are kept in both sets of transition levels.
      - Not built yet: the rule stands in the model_agreement row of signoff/pending.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed from its netlists, its pending list and waveforms of the
+whole converter (L), and the revised plan was then read by a reader who had no part in
+it (V). Each finding below names the run that covers it in this cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by, and result
+   * - L1
+     - The trim set each crossing with a separate calibration path held closed, while
+       the converter samples through the external switch. The trimmed crossings sat
+       11.8 mV from their taps at worst over 20 seeds.
+     - high
+     - One sampling path: an identical bootstrapped switch on the same hold nodes,
+       gated by TRK through the same cells, behind bootstrapped tap selects.
+     - residual row over 20 seeds at tt, and ``benches/blocks/track_hold_cal.sp``.
+       The residual bench at tt, seed 1, gives 1.92 mV at the input after trim (5.60 mV
+       held), against 10.2 mV for seed 3 on the first cut. In track_hold_cal the held difference of a tap in trim mode differs
+       from the same level through INP and INN by 0.71 mV at tt and 2.21 mV at slow
+       (limit 0.5 mV), and the hold nodes end the track phase in trim mode 6.45 mV (tt)
+       and 7.98 mV (slow) below their taps, mostly in common mode (limit 1.25 mV).
+       Open, in signoff/pending as hold_trim_mode.
+   * - L2
+     - The hold nodes stepped 75 mV in common mode at every sampling edge, which each
+       preamp1 pair saw as a differential input.
+     - high
+     - Common-mode step at most 25 mV and held difference within 1% of the input.
+     - ``benches/blocks/track_hold_pedestal.sp``: the worst common-mode step over the
+       input range is 2.33 mV at tt and 1.47 mV at slow and cold. Met.
+   * - L3
+     - Comparator offset sigma 4.95 mV over a ring slope of 2.4 to 3.5 V/V left 1.4 to
+       2 mV at the input on the 28 untrimmed comparators.
+     - high
+     - Comparator sigma over ring slope at most 0.9 mV at slow.
+     - ``benches/blocks/comparator_offset.sp`` at slow, seeds 1 to 20: 6.09 mV, over
+       1.63 to 2.44 V/V (front_static at slow), so 2.5 to 3.7 mV at the input. A
+       larger StrongARM pair reached 2.84 mV but doubled the ring's time constant, and
+       no input stage within the ring's settling budget reaches the target
+       (``doc/notes/comp-offset-ring-load.md``, ``comp-input-stage-bound.md``). The
+       first-cut comparator stays. Open, in signoff/pending as comparator_offset, with
+       the hand yield bound in ``doc/error_budget.rst``.
+   * - L4
+     - Static ring INL of ±0.19 LSB at tt and ±0.31 LSB at cold, DNL down to −0.23 LSB.
+     - high
+     - Static INL and DNL within ±0.1 LSB at every corner, closed with L3.
+     - ``benches/blocks/front_static.sp`` (``make static``) on the graded ring. INL
+       +0.095/−0.090 at tt, ±0.167 at slow, ±0.153 at cold and +0.085/−0.104 at fast.
+       DNL +0.091/−0.075, +0.152/−0.067, +0.155/−0.141 and +0.107/−0.083. Met at tt
+       only. The folders compress away from their crossings and the compression changes
+       with the corner, so one grading cannot fit every corner
+       (``doc/notes/chain-ring-grading.md``). codes_corners stays open in signoff/pending,
+       with its attempts in ``doc/notes/codes-corners-attempts.md``.
+   * - L5
+     - The residual bench reported the crossing at the hold nodes.
+     - medium
+     - The bisection gives the crossing at the converter's input.
+     - ``hoofold/bench.py`` residual: ``max_error_mv`` is the input-referred error of the
+       trimmed crossing against its tap pair, and ``max_held_error_mv`` is printed beside it.
+   * - L6
+     - The whole signoff run took 76 of CI's 120 minutes with half the specification built.
+     - medium
+     - Every transient bench states its integration, and the whole run stays within 60
+       minutes on 8 cores.
+     - ``doc/cost.rst``. Gear with reltol 2e-3 and a 200 ps step limit gave, for the
+       whole ramp at cold, the first landing's fewest hits (2), worst DNL (−0.536 against
+       −0.54 LSB) and trim codes, and for residual seed 3 at tt 10.19 mV at the input and
+       8.54 mV held against 10.4 and 8.66 mV. The extracted trim_preamp adds about 27% to a
+       cycle of the whole core, and the whole run is expected over 60 minutes
+       (signoff/pending, signoff_time).
+   * - L7
+     - Rows R10 to R12 of this table carried a pasted paragraph in place of their runs.
+     - low
+     - Rewrite them.
+     - Rewritten above with their own runs.
+   * - L8
+     - ``make demo`` printed nothing for eight minutes and compared its codes with an
+       ideal that ignored the sampling delay.
+     - low
+     - Print each step with its run time, and take the ideal at the measured instant.
+     - ``make demo`` prints each step as it starts and as it ends with its run time (at
+       tt the search took 350 s and gave codes 9 7 8 8 8 8 8 8), measures the sampling
+       delay from CLK's rise to TRK's fall in its own run (0.149 ns at tt), and compares
+       the codes with the ideal taken at that instant. Its last run was stopped during
+       the conversion, so no code table is quoted here.
+   * - L9
+     - A near-Nyquist sine on the transistors at tt gave 34.3 dB of SNDR against 36.7 to
+       38.5 dB for an ideal quantizer on the same samples.
+     - high
+     - The chain settles to 0.1 LSB at the strobe, and the model carries the residue.
+     - Comes with the model, which the power bench's record is compared with
+       (signoff/pending, model and sndr). chain_step at slow still leaves 2.07 mV
+       (R2 above).
+   * - V1
+     - Mismatch draws follow a netlist's device order, so a block deck or the chain gives
+       a device other draws than the whole core for the same seed.
+     - high
+     - Every mismatch figure comes from the deck it is applied to or compared with.
+     - Comes with the model and the sequencer (signoff/pending, model_agreement and
+       trim_seq). The residual bench runs its search and its bisection in one deck.
+   * - V2
+     - A Monte Carlo of the plan's terms gave 27% yield with the measured comparator.
+     - high
+     - Comparator sigma over ring slope at most 0.9 mV at slow, with its input
+       capacitance in the ring's time constant.
+     - ``doc/error_budget.rst`` and L3. The hand bound is below 1% for this cut.
+   * - V3
+     - The plan's own counts gave about 32,700 s of CPU for CI, and the agreement run
+       located a transition only to ±0.11 LSB.
+     - high
+     - About 20,000 s of CPU for the whole run; the agreement bench prints its resolution.
+     - ``doc/cost.rst`` and L6 for the CPU. The agreement bench comes with the model.
+   * - V4
+     - FINE is out 3.9 ns after its sampling edge at slow, 0.1 ns before the next rising
+       edge.
+     - medium
+     - The sequencer registers FINE on the falling edge 6 ns after its sampling edge.
+     - Comes with the sequencer (signoff/pending, trim_seq and sequencer_slack_slow).
+   * - V5
+     - A 3% sampling gain error would spend 10.5 mV of the trim range at P0 and P7.
+     - medium
+     - Held difference within 1% of the input.
+     - ``benches/blocks/track_hold_pedestal.sp``: the gain error is 0.061% at tt,
+       −0.292% at slow and −0.174% at cold. Met. No preamp saturated in the residual run
+       at tt, seed 1, on this track_hold.

@@ -32,10 +32,11 @@ TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
 # Every node has a resistor to ground (rshunt), which ties down the bootstrap islands of
 # track_hold that have no DC path of their own. Transients take 1 Gohm, which is of the
 # order of junction leakage when hot: 10 Mohm let the static select bootstraps droop and
-# the trim search then ran every code to its end. DC sweeps take 100 Gohm: with 1 Gohm the
-# sweep of seed 2 stopped with a timestep too small, and with 10 Mohm the shunt on the
-# undriven gate of the sampling switch moved the DC crossings out of their windows.
-RSHUNT_TRANSIENT, RSHUNT_DC = "1e9", "1e11"
+# the trim search then ran every code to its end. DC sweeps take 1 Tohm and the default
+# solver: with KLU they stopped with a timestep too small for some seeds and corners,
+# whatever the shunt, and a 10 Mohm shunt on the undriven gate of the sampling switch
+# moved the crossings.
+RSHUNT_TRANSIENT, RSHUNT_DC = "1e9", "1e12"
 
 
 def tran(stop):
@@ -80,8 +81,10 @@ class Setup:
         self.includes += f'.include "{kit}"\n'
         self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n' for name in ("hoofold_core.spice", "comparator_load.spice"))
 
-    def deck(self, title, body, rshunt=RSHUNT_TRANSIENT):
-        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={rshunt}\n{body}\n.end\n"
+    def deck(self, title, body, dc=False):
+        """A transient deck with KLU, or a DC deck with the default solver (see RSHUNT)."""
+        solver = f"rshunt={RSHUNT_DC}" if dc else f"klu rshunt={RSHUNT_TRANSIENT}"
+        return f"* {title}\n{self.includes}.options {INTEGRATION} {solver}\n{body}\n.end\n"
 
 
 def stimulus(setup, top, ramp=None):
@@ -358,7 +361,7 @@ def residual(setup):
         " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
     sweeps = ["set noaskquit"] + untrimmed_control(setup)
     deck = setup.deck("untrimmed crossings on the short netlist", body + "\n.control\n" + "\n".join(sweeps) + "\n.endc",
-                      rshunt=RSHUNT_DC)
+                      dc=True)
     found = spice.figures(spice.run(deck, setup.folder / "untrimmed", "untrimmed", minutes=30))
     missing = [f"tap_p{k}" for k in range(PREAMPS) if f"tap_p{k}" not in found]
     if missing:
@@ -410,7 +413,7 @@ def trim_range(setup):
     control = ["set noaskquit"]
     for code in RANGE_CODES:
         control += crossing_sweeps(setup, code, f"crossing_c{code}")
-    deck = setup.deck("trim range of P0 to P7", body + "\n.control\n" + "\n".join(control) + "\n.endc", rshunt=RSHUNT_DC)
+    deck = setup.deck("trim range of P0 to P7", body + "\n.control\n" + "\n".join(control) + "\n.endc", dc=True)
     text = spice.run(deck, setup.folder / "trim_range", "trim_range", minutes=30)
     found = spice.figures(text)
     figures, sides, steps = {}, [], []
