@@ -18,11 +18,12 @@ Integration
      - integration
      - set in
    * - ramp, residual, power, the trim search
-     - Gear, ``reltol=2e-3``, ``tran 5p … 0 200p``, KLU, ``rshunt=1e12``
+     - Gear, ``reltol=2e-3``, ``tran 5p … 0 200p``, KLU, ``rshunt=1e9``
      - ``INTEGRATION`` and ``tran()`` in ``hoofold/bench.py``
    * - residual and trim_range DC sweeps
-     - 1 mV steps of half the differential input (2 mV at the input), KLU
-     - ``DC_STEP`` in ``hoofold/bench.py``
+     - 1 mV steps of half the differential input (2 mV at the input), from 0 V out to
+       each end of the range, default solver, ``rshunt=1e12``
+     - ``DC_STEP``, ``crossing_sweeps`` and ``RSHUNT_DC`` in ``hoofold/bench.py``
    * - trim_cell (``signoff/trim_preamp.toml``)
      - Gear, ``reltol=1e-4``, ``tran 5p 14n 0 20p``, two settling runs
      - ``benches/trim_cell.sp``
@@ -90,15 +91,17 @@ Cost of the converter benches
      - 4,190 s of CPU, 23.6 minutes at cold on the extracted cell; 2,500 s and 16.5
        minutes on the schematic cell
    * - residual
-     - 8 DC sweeps, about 40 cycles of search and 32 cycles of bisection on the short
-       netlist, 8 more cycles for each crossing outside the first window
-     - 894 s of CPU at tt, seed 1
+     - 2 DC sweeps in a deck of their own, then about 40 cycles of search and 32 cycles
+       of bisection on the short netlist, 8 more cycles for each crossing outside the
+       first window
+     - 894 s of CPU at tt, seed 1, before the DC sweeps moved to their own deck
    * - trim_range
-     - 32 DC sweeps of 26 points on the short netlist
-     - 311 s at cold, 341 s at slow
+     - 8 DC sweeps of 206 points on the short netlist
+     - 311 s at cold and 341 s at slow with the earlier 32 sweeps of 26 points; the
+       sweeps from 0 V were timed on a shared machine only
    * - power
      - 60 cycles of the whole core
-     - CI_POWER
+     - not run on this cut by hand; about 650 s from the cycle cost above
    * - trim_cell
      - DC sweeps and two 14 ns runs of one trim_preamp with its neighbours
      - about 1 minute of CPU for the whole ``signoff run signoff/trim_preamp.toml``
@@ -111,4 +114,11 @@ minutes). front_static takes 1 to 2 minutes and the others under 80 s.
 The whole run
 -------------
 
-CI_WHOLE
+The whole ``signoff run`` was started four times on this cut in a fresh clone and
+stopped each time on an operating point that did not converge
+(``doc/notes/integration-operating-point.md``), so it has no measured time here. From
+the figures above, its four ramps, 20 residual seeds, eight trim_range runs (four of them
+for the planted fault) and the power run add up to about 38,000 s of CPU, about 80
+minutes on 8 cores, against the 60 minutes and 20,000 s planned (signoff/pending,
+signoff_time). The two levers are the same as before: the 20 residual seeds and the four
+ramps, which the extracted trim_preamp now makes 27% dearer a cycle.

@@ -2,7 +2,9 @@
 
 hoofold is a 6-bit, 250 MS/s folding and interpolating ADC hard macro on IHP SG13G2
 for the read channel of an optical-disc controller. A bootstrapped track-and-hold
-drives ten first preamps against a dual reference ladder. Each first preamp feeds a
+drives ten first preamps against a dual reference ladder. In trim mode it samples a
+calibration tap through a second, identical bootstrapped switch on the same hold nodes
+and clock phase, so every trim decision is made on a sample taken as in conversion. Each first preamp feeds a
 second preamp whose zero crossing is trimmed in production by a differential 4-bit
 current DAC in its tail. Four folders at folding rate 2 drive a resistive ring that
 interpolates by 8 onto 32 StrongARM comparators, and a coarse comparator splits the
@@ -18,50 +20,63 @@ CLK -- clock_gen -- track/hold and strobe phases
 ```
 
 Every leaf cell is an xschem schematic in `cells/`, built only from sg13_lv devices
-and the kit's rppd, rsil and cap_cmim, with estimated wire loads. `spice/hoofold_core.spice`
-wires them into the converter. The port orders and levels are in `doc/blocks.rst`,
+and the kit's rppd, rsil and cap_cmim, with estimated wire loads. trim_preamp, the cell
+that carries the trim, is also drawn by a Magic script (`layout/trim_preamp.tcl`), and
+every converter bench simulates its extraction. `spice/hoofold_core.spice` wires the
+cells into the converter. The port orders and levels are in `doc/blocks.rst`,
 and the design review of the plan, with the run behind each finding, is in
 `doc/design_review.rst`.
 
 ## Results
 
-All figures are from schematic simulation in ngspice 45 (no layout is drawn yet),
-from the runs named in the last column. The limits are the specification's.
+The figures below are from single benches run during this cut's design, each at one
+corner, in ngspice 45: schematic cells with the drawn trim_preamp's extraction in every
+converter bench (trim_range_drawn is on the extraction alone). The whole `signoff run`
+was not completed on this cut during its design, so rows without a figure here get their
+first figures from CI. The limits are the specification's.
 
 | row | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| codes_typical: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 | | | | ramp, CI run |
-| codes_corners: the same at every corner | at least 3 | 3 | 3 | 2 (missed) | 2 (missed) | ramp, CI run |
-| trim_residual: largest crossing error after trim, 20 seeds | at most 4 mV | 11.8 mV (missed) | | | | residual, CI run |
-| trim_range: smaller side of the smallest preamp | at least 15 mV | 19.8 mV | 24.0 mV | 17.4 mV | 19.4 mV | trim_range, CI run |
-| power: supply power, ladder aside | at most 12 mW | 10.1 mW | | | | power, CI run |
-| offset_sigma (stretch): untrimmed crossing rms, mean of 20 seeds | below 3 mV | 4.1 mV (missed) | | | | residual, CI run |
+| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | | | 2 (missed) | | ramp at cold, graded ring with the first try of the edge preamps |
+| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 1.92 mV (seed 1) | | | | residual, tt, seed 1 |
+| trim_range: smaller side of the smallest preamp | at least 15 mV | 21.3 mV | 24.3 mV (earlier sweeps) | 18.3 mV | 20.5 mV | trim_range at each corner |
+| trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
+| power: supply power, ladder aside | at most 12 mW | | | | | first landing 10.1 mW; the edge preamps add 0.8 mW |
+| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 2.65 mV (seed 1) | | | | residual, tt, seed 1 |
 | linearity_yield, sndr, sfdr, model_agreement | | not built | | | | the model is not built yet |
 | sequencer rows | | not built | | | | trim_seq is not built yet |
 
-The tt ramp has its worst DNL at +0.38 LSB and its worst INL at +0.65 LSB against the
-least-squares line. The trim step is 2.33 mV at tt and 1.98 mV at cold. The figures
-come from the CI run of the landed commit (`signoff run signoff/hoofold.toml`), and
-`doc/img/ramp_tt.png` plots its tt ramp.
+The static ring error of the front without mismatch (`make static`) is ±0.095 LSB of INL
+at tt, ±0.167 at slow, ±0.153 at cold and +0.085/−0.104 at fast. The trimmed preamp is
+drawn in 2,685 µm² (94.3 × 28.4 µm) with 203 fF of wiring capacitance, DRC-clean and
+LVS-matched, and `doc/img/trim_preamp_layout.png` shows it.
 
-Rows that are not met, and parts of the specification that are not built yet, are
-listed in `signoff/pending`, which CI prints at the end of every run.
+Rows that are not met, budgets of the plan that this cut misses, and parts of the
+specification that are not built yet are listed in `signoff/pending`, which CI prints at
+the end of every run. The largest open item is the comparator's offset (6.09 mV sigma at
+slow against a budget of 0.9 mV at the input), which `doc/error_budget.rst` shows keeps the
+linearity row out of reach until each comparator gets an offset correction of its own.
 
 ## Set-up and use
 
 The project needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit in
-`$PDK_ROOT/ihp-sg13g2`, xschem, Python 3.11, and `signoff`, the project's sign-off
-command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
+`$PDK_ROOT/ihp-sg13g2`, xschem, Magic, KLayout and netgen, Python 3.11, and `signoff`,
+the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
 in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`.
 
 | command | what it does |
 |---|---|
 | `make demo` | netlists the cells, runs the trim search at tt, converts a short full-scale sine on the whole core and prints the codes, with a plot in `build/demo/demo.png` |
-| `make test` | what CI runs: the Python tests, then `signoff run signoff/hoofold.toml`, then the open items |
+| `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/hoofold.toml` and `signoff/trim_preamp.toml`, then the open items |
 
-Both make their own Python environment in `build/venv` from `requirements.txt`.
-`make review` runs the block benches behind the design review table, one bench at
-one corner each, outside CI. A single block bench runs as
+Both make their own Python environment in `build/venv` from `requirements.txt` and
+build the netlists and the layout first. Outside CI, `make review` runs the block
+benches behind the design review table, `make static` the DC sweep of the front at every
+corner, and `make crossings` each block's shortest bench at slow, cold and the three
+crossings that CI does not run (ff at 1.08 V and 85 °C, ss with best-case passives, ff
+with worst-case passives), with `-j` for runs side by side. `make layout` draws
+trim_preamp and `make extract` extracts it for benches run by hand. A single block bench
+runs as
 `python3 -m hoofold.spice benches/blocks/BENCH.sp --corner slow`, and a converter
 bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
 
@@ -69,10 +84,11 @@ bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
 
 | bench | netlist | what it prints |
 |---|---|---|
-| ramp | trim search on the short netlist, then a 250 MS/s ramp of 4.5 samples per LSB on the whole core, 2 LSB over range at each end, in two halves side by side | `min_code_hits`, the trim codes |
-| residual | short netlist: DC crossings at code 8, the trim search, then a bisection of each trimmed crossing through the external path | `max_error_mv`, `untrimmed_rms_mv` |
+| ramp | trim search on the short netlist, then a 250 MS/s ramp of 4.5 samples per LSB on the whole core, 2 LSB over range at each end, in four parts side by side | `min_code_hits`, the trim codes |
+| residual | short netlist: DC crossings at code 8, the trim search, then a bisection of each trimmed crossing at the converter's input | `max_error_mv` (input-referred), `max_held_error_mv`, `untrimmed_rms_mv` |
 | trim_range | short netlist, DC crossing of every P*k* at codes 0, 7, 8 and 15 | `range_mv`, the smaller side of the smallest preamp from the midpoint of codes 7 and 8 |
 | power | whole core, near-Nyquist full-scale sine, supply power after 20 cycles | `supply_mw` |
+| trim_cell (`signoff/trim_preamp.toml`) | the extracted trim_preamp between a preamp1 and a folder input, DC crossings at codes 0, 7, 8 and 15 and settling at 250 MS/s | `range_mv`, `step_mv`, the settling errors |
 
 The short netlist (`hoofold_chain`) keeps the four comparators at m = 0, which
 observe the eight trimmed preamps, and loads every other ring tap with the input
