@@ -38,11 +38,11 @@ first figures from CI. The limits are the specification's.
 | row | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
 | codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | | | 2 (missed) | | ramp at cold, graded ring with the first try of the edge preamps |
-| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 1.92 mV (seed 1) | | | | residual, tt, seed 1 |
+| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (worst of seeds 1 to 6 and 8 to 10; seed 7 did not finish) | | | | residual, tt, one seed at a time |
 | trim_range: smaller side of the smallest preamp | at least 15 mV | 21.3 mV | 24.3 mV (earlier sweeps) | 18.3 mV | 20.5 mV | trim_range at each corner |
 | trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
 | power: supply power, ladder aside | at most 12 mW | | | | | first landing 10.1 mW; the edge preamps add 0.8 mW |
-| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 2.65 mV (seed 1) | | | | residual, tt, seed 1 |
+| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.78 mV (mean of seeds 1 to 6 and 8 to 10) | | | | residual, tt, one seed at a time |
 | linearity_yield, sndr, sfdr, model_agreement | | not built | | | | the model is not built yet |
 | sequencer rows | | not built | | | | trim_seq is not built yet |
 

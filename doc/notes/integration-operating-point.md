@@ -35,3 +35,10 @@ within 0.02 mV, and the demo's search at tt gives codes 9 7 8 8 8 8 8 8 again. T
 bench runs its DC sweeps in a deck of their own and passes the tap levels to its transient
 as numbers. The droop of the held select gates from real leakage over a whole trim is not
 simulated.
+
+## Still open
+
+Seed 7 at tt did not finish the DC sweep of the residual within 30 minutes, where the
+bench stops it, while seeds 1 to 6 and 8 to 10 took about two minutes each. The cause
+is not found yet. The lasting fix is a DC path for every bootstrap island of track_hold,
+or crossings measured by transient instead of by DC sweeps.
