@@ -202,8 +202,9 @@ it (V). Each finding below names the run that covers it in this cut.
      - One sampling path: an identical bootstrapped switch on the same hold nodes,
        gated by TRK through the same cells, behind bootstrapped tap selects.
      - residual row over 20 seeds at tt, and ``benches/blocks/track_hold_cal.sp``.
-       The residual bench at tt, seed 1, gives 1.92 mV at the input after trim (5.60 mV
-       held), against 10.2 mV for seed 3 on the first cut. In track_hold_cal the held difference of a tap in trim mode differs
+       The residual bench at tt gives 1.92 to 3.98 mV at the input after trim for seeds
+       1 to 6 and 8 to 10 (seed 1: 5.60 mV held), against 10.2 mV for seed 3 on the first
+       cut. Seed 7's DC sweep did not finish, so the row stays in signoff/pending. In track_hold_cal the held difference of a tap in trim mode differs
        from the same level through INP and INN by 0.71 mV at tt and 2.21 mV at slow
        (limit 0.5 mV), and the hold nodes end the track phase in trim mode 6.45 mV (tt)
        and 7.98 mV (slow) below their taps, mostly in common mode (limit 1.25 mV).
