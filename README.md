@@ -38,7 +38,7 @@ first figures from CI. The limits are the specification's.
 | row | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
 | codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | | | 2 (missed) | | ramp at cold, graded ring with the first try of the edge preamps |
-| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (worst of seeds 1 to 6 and 8 to 10; seed 7 did not finish) | | | | residual, tt, one seed at a time |
+| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (worst of seeds 1 to 6, 8 to 10, 12 and 15 to 17; the DC sweeps of seeds 7 and 13 did not finish) | | | | residual, tt, one seed at a time |
 | trim_range: smaller side of the smallest preamp | at least 15 mV | 21.3 mV | 24.3 mV (earlier sweeps) | 18.3 mV | 20.5 mV | trim_range at each corner |
 | trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
 | power: supply power, ladder aside | at most 12 mW | | | | | first landing 10.1 mW; the edge preamps add 0.8 mW |

@@ -39,6 +39,7 @@ simulated.
 ## Still open
 
 Seed 7 at tt did not finish the DC sweep of the residual within 30 minutes, where the
-bench stops it, while seeds 1 to 6 and 8 to 10 took about two minutes each. The cause
+bench stops it, and seed 13 failed its operating point there, while the other seeds run
+by hand took about two minutes each. The cause
 is not found yet. The lasting fix is a DC path for every bootstrap island of track_hold,
 or crossings measured by transient instead of by DC sweeps.
