@@ -114,7 +114,7 @@ minutes). front_static takes 1 to 2 minutes and the others under 80 s.
 The whole run
 -------------
 
-The whole ``signoff run`` was started four times on this cut in a fresh clone and
+The whole ``signoff run`` was started five times on this cut in a fresh clone and
 stopped each time on an operating point that did not converge
 (``doc/notes/integration-operating-point.md``), so it has no measured time here. From
 the figures above, its four ramps, 20 residual seeds, eight trim_range runs (four of them
