@@ -46,7 +46,7 @@ def tran(stop):
 # DC sweeps step vdiff, half the differential input, by 1 mV (2 mV at the input). The chain
 # is smooth on that scale and meas interpolates between points: the trim range at cold moved
 # by 0.002 mV against a 1 mV input step, at half the operating points.
-DC_STEP = "1m"
+DC_STEP = 1e-3
 
 
 def tap_mv(k):
@@ -288,7 +288,7 @@ def crossing_sweeps(setup, code, name):
     for k in range(PREAMPS):
         lines += fixed_code_alters(k, code, setup.vdd)
     for side, preamps in ((-1, range(0, 4)), (1, range(4, 8))):
-        lines += [f"dc vdiff 0 {side * SWEEP_SPAN:.4f} {side * float(DC_STEP[:-1]) / 1000:.4f}"]
+        lines += [f"dc vdiff 0 {side * SWEEP_SPAN:.4f} {side * DC_STEP:.4f}"]
         for k in preamps:
             node = observing_comparator(k)
             lines += [f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
