@@ -29,24 +29,15 @@ INTEGRATION = "method=gear reltol=2e-3"
 TRAN_STEP, TRAN_MAX_STEP = "5p", "200p"
 
 
-# Every node has a resistor to ground (rshunt), which ties down the bootstrap islands of
-# track_hold that have no DC path of their own. Transients take 1 Gohm, which is of the
-# order of junction leakage when hot: 10 Mohm let the static select bootstraps droop and
-# the trim search then ran every code to its end. DC sweeps take 1 Tohm and the default
-# solver: with KLU they stopped with a timestep too small for some seeds and corners,
-# whatever the shunt, and a 10 Mohm shunt on the undriven gate of the sampling switch
-# moved the crossings.
-RSHUNT_TRANSIENT, RSHUNT_DC = "1e9", "1e12"
+# Every node has a 1 Gohm resistor to ground (rshunt), which ties down the bootstrap islands
+# of track_hold that have no DC path of their own. That is of the order of junction leakage
+# when hot. 10 Mohm let the static select bootstraps droop, and the trim search then ran
+# every code to its end.
+RSHUNT = "1e9"
 
 
 def tran(stop):
     return f"tran {TRAN_STEP} {stop:.4e} 0 {TRAN_MAX_STEP}"
-
-
-# DC sweeps step vdiff, half the differential input, by 1 mV (2 mV at the input). The chain
-# is smooth on that scale and meas interpolates between points: the trim range at cold moved
-# by 0.002 mV against a 1 mV input step, at half the operating points.
-DC_STEP = 1e-3
 
 
 def tap_mv(k):
@@ -81,15 +72,20 @@ class Setup:
         self.includes += f'.include "{kit}"\n'
         self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n' for name in ("hoofold_core.spice", "comparator_load.spice"))
 
-    def deck(self, title, body, dc=False):
-        """A transient deck with KLU, or a DC deck with the default solver (see RSHUNT)."""
-        solver = f"rshunt={RSHUNT_DC}" if dc else f"klu rshunt={RSHUNT_TRANSIENT}"
-        return f"* {title}\n{self.includes}.options {INTEGRATION} {solver}\n{body}\n.end\n"
+    def deck(self, title, body):
+        return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={RSHUNT}\n{body}\n.end\n"
 
 
-def stimulus(setup, top, ramp=None):
-    """Supplies, references, bias, clock and input around the device under test."""
+def stimulus(setup, top, ramp=None, clock="run"):
+    """Supplies, references, bias, clock and input around the device under test. The clock
+    runs, or with clock="track" it stops in track after the first nanosecond."""
     vdd = setup.vdd
+    if clock == "run":
+        clock_source = f"vclk clk_source 0 dc 0 pulse({vdd} 0 {FIRST_EDGE - 2.025e-9:.4g} 50p 50p 1.95n 4n)"
+    elif clock == "track":
+        clock_source = f"vclk clk_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"
+    else:
+        raise ValueError(f"unknown clock {clock!r}")
     lines = [
         "* supplies and references",
         f"vdda VDDA 0 {vdd}",
@@ -101,10 +97,9 @@ def stimulus(setup, top, ramp=None):
         "rrefb refb_source REFB 1",
         "ibias VDDA IBIAS 50u",
         "",
-        "* 250 MHz clock, 50 ps edges, 50 ohm. DC sweeps see it low, so the hold nodes track.",
-        "* A transient starts it high, so that its operating point is found in hold, where",
-        "* every bootstrap node of track_hold is driven.",
-        f"vclk clk_source 0 dc 0 pulse({vdd} 0 {FIRST_EDGE - 2.025e-9:.4g} 50p 50p 1.95n 4n)",
+        "* 250 MHz clock, 50 ps edges, 50 ohm. A transient starts it high, so that its",
+        "* operating point is found in hold, where every bootstrap node of track_hold is driven.",
+        clock_source,
         "rclk clk_source CLK 50",
         "",
         "* input: 100 ohm differential source around 0.85 V; vdiff sets half the difference",
@@ -273,42 +268,96 @@ READ_AFTER_EDGE = 3.5e-9
 HOLD_PROBE_AFTER_EDGE = 2.0e-9
 
 
-# Half the differential input at the ends of the DC sweeps, beyond every trimmed crossing
-# at codes 0 and 15 at every corner.
+# Static crossings. The clock stops in track and the input is swept slowly down and back
+# up through the crossings of P0 to P3, then up and back down through those of P4 to P7.
+# The mean of the two passes cancels the chain's lag. A DC analysis cannot take the place
+# of this sweep: in track the bootstrap capacitors of track_hold float, so their charge,
+# and with it the switch's gate, is undefined in DC and the solver wanders.
 SWEEP_SPAN = 0.205
+SWEEP_RATE = 1e6
+SWEEP_START = 6e-9
+SWEEP_MAX_STEP = "2n"
 
 
-def crossing_sweeps(setup, code, name):
-    """DC crossings of P0 to P7 with every trimmed preamp at one code. Each sweep starts at
-    0 V, where the operating point converges, and walks out to one end of the range, so that
-    every point starts from its neighbour's solution: a fresh operating point far out in the
-    range failed for some seeds. Going down, each observed node crosses first at P0 to P3,
-    and going up at P4 to P7."""
+def sweep_legs():
+    """Start and end times of the four legs: down to -SWEEP_SPAN, back, up to +SWEEP_SPAN, back."""
+    leg = SWEEP_SPAN / SWEEP_RATE
+    return [(SWEEP_START + index * leg, SWEEP_START + (index + 1) * leg) for index in range(4)]
+
+
+def sweep_source():
+    legs = sweep_legs()
+    points = [(0, 0), (SWEEP_START, 0)] + [(end, level) for (_, end), level in
+                                           zip(legs, (-SWEEP_SPAN, 0, SWEEP_SPAN, 0))]
+    return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
+
+
+def sweep_control(setup, code, name, taps=False):
+    """One quasi-static sweep with every trimmed preamp at one code. It writes the input, the
+    four observed ring differences and, with taps, the tap pair levels to NAME.txt."""
     lines = []
     for k in range(PREAMPS):
         lines += fixed_code_alters(k, code, setup.vdd)
-    for side, preamps in ((-1, range(0, 4)), (1, range(4, 8))):
-        lines += [f"dc vdiff 0 {side * SWEEP_SPAN:.4f} {side * DC_STEP:.4f}"]
-        for k in preamps:
-            node = observing_comparator(k)
-            lines += [f"let difference = v(xdut.tp{node}) - v(xdut.tn{node})",
-                      f"meas dc half_{name}_p{k} when difference=0",
-                      f"let {name}_p{k} = 2000*half_{name}_p{k}",
-                      f"echo {name}_p{k} = $&{name}_p{k}"]
-    return lines
+    stop = sweep_legs()[-1][1]
+    lines += [f"tran {TRAN_STEP} {stop:.6e} 0 {SWEEP_MAX_STEP}", "let vin = v(inp_source) - v(cm)"]
+    columns = ["vin"]
+    for node in (0, 8, 16, 24):
+        lines.append(f"let ring{node} = v(xdut.tp{node}) - v(xdut.tn{node})")
+        columns.append(f"ring{node}")
+    if taps:
+        for k in range(PREAMPS):
+            lines.append(f"let tap{k} = v(xdut.xfront.ta{k + 1}) - v(xdut.xfront.tb{k + 1})")
+            columns.append(f"tap{k}")
+    return lines + [f"wrdata {name}.txt " + " ".join(columns)]
 
 
-def untrimmed_control(setup):
-    """Tap pair levels, and the DC crossings of P0 to P7 at code 8 with the clock held low so
-    that the hold node tracks."""
-    lines = []
+def sweep_saves(taps=False):
+    saves = ["v(inp_source)", "v(cm)"] + [f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)]
+    if taps:
+        saves += [f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)]
+    return ".save " + " ".join(saves) + "\n"
+
+
+def sweep_crossings(path):
+    """Crossings of P0 to P7 at the input in mV, the lag between the two passes of each, and the
+    tap pair levels in mV at the start of the sweep where the file has them."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"cannot read the sweep {path}: {error}") from None
+    if table.shape[1] not in (10, 26) or table.shape[0] < 100:
+        raise SpiceError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, not a whole sweep")
+    time, values = table[:, 0], table[:, 1::2]
+    vin = values[:, 0]
+    legs = sweep_legs()
+    crossings, lags = [], []
     for k in range(PREAMPS):
-        lines += fixed_code_alters(k, 8, setup.vdd)
-    lines += ["op"]
-    for k in range(PREAMPS):
-        lines += [f"let tap_p{k} = 1000*(v(xdut.xfront.ta{k + 1}) - v(xdut.xfront.tb{k + 1}))", f"echo tap_p{k} = $&tap_p{k}",
-                  f"set tap_p{k} = $&tap_p{k}"]
-    return lines + crossing_sweeps(setup, 8, "untrimmed_crossing")
+        ring = values[:, 1 + k % 4]
+        passes = []
+        for first, last in (legs[0], legs[1]) if k < 4 else (legs[2], legs[3]):
+            window = (time >= first) & (time <= last)
+            try:
+                passes.append(2e3 * measure.zero_crossing(vin[window], ring[window], tap_mv(k) / 2e3))
+            except measure.MeasureError as error:
+                raise SpiceError(f"P{k} in {path}: {error}") from None
+        crossings.append(sum(passes) / 2)
+        lags.append(abs(passes[1] - passes[0]) / 2)
+    taps = None
+    if values.shape[1] == 13:
+        at = int(np.searchsorted(time, SWEEP_START))
+        taps = [1e3 * values[at, 5 + k] for k in range(PREAMPS)]
+    return crossings, lags, taps
+
+
+def run_sweeps(setup, codes, folder, title, taps=False):
+    """Quasi-static sweeps of the short netlist at each of codes, in one deck."""
+    body = stimulus(setup, "hoofold_chain", sweep_source(), clock="track") + "\n" + sweep_saves(taps)
+    control = ["set noaskquit"]
+    for code in codes:
+        control += sweep_control(setup, code, f"sweep_c{code}", taps)
+    deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    spice.run(deck, folder, "sweeps", minutes=30)
+    return {code: sweep_crossings(Path(folder) / f"sweep_c{code}.txt") for code in codes}
 
 
 def bisection_loop(setup, k, steps):
@@ -359,16 +408,13 @@ def residual(setup):
     body = stimulus(setup, "hoofold_chain") + "\n.save v(fine0) v(fine8) v(fine16) v(fine24) v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
         " ".join(f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)) + " " + \
         " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
-    sweeps = ["set noaskquit"] + untrimmed_control(setup)
-    deck = setup.deck("untrimmed crossings on the short netlist", body + "\n.control\n" + "\n".join(sweeps) + "\n.endc",
-                      dc=True)
-    found = spice.figures(spice.run(deck, setup.folder / "untrimmed", "untrimmed", minutes=30))
-    missing = [f"tap_p{k}" for k in range(PREAMPS) if f"tap_p{k}" not in found]
-    if missing:
-        raise SpiceError(f"the untrimmed run printed no {', '.join(missing)}")
+    crossings, lags, taps = run_sweeps(setup, [8], setup.folder / "untrimmed", "untrimmed crossings on the short netlist",
+                                       taps=True)[8]
+    found = {f"tap_p{k}": taps[k] for k in range(PREAMPS)}
+    found |= {f"untrimmed_crossing_p{k}": crossings[k] for k in range(PREAMPS)}
 
-    # The transient runs the very same netlist with the same seed, so every device keeps its
-    # draw, and it takes the tap levels of the DC run as numbers.
+    # The search runs the very same netlist with the same seed, so every device keeps its
+    # draw, and it takes the tap levels of the sweep as numbers.
     control = ["set noaskquit"] + [f"set tap_p{k} = {found[f'tap_p{k}']:.6f}" for k in range(PREAMPS)]
     for k in range(PREAMPS):
         control += fixed_code_alters(k, 8, setup.vdd)
@@ -398,6 +444,7 @@ def residual(setup):
     figures |= {"saturated_preamps": sum(flags),
                 "max_error_mv": float(np.max(np.abs(errors))),
                 "max_held_error_mv": float(np.max(np.abs(held))),
+                "sweep_lag_mv": max(lags),
                 "untrimmed_rms_mv": float(np.sqrt(np.mean(np.square(untrimmed))))}
     return figures
 
@@ -409,25 +456,17 @@ RANGE_CODES = (0, 7, 8, 15)
 
 
 def trim_range(setup):
-    body = stimulus(setup, "hoofold_chain")
-    control = ["set noaskquit"]
-    for code in RANGE_CODES:
-        control += crossing_sweeps(setup, code, f"crossing_c{code}")
-    deck = setup.deck("trim range of P0 to P7", body + "\n.control\n" + "\n".join(control) + "\n.endc", dc=True)
-    text = spice.run(deck, setup.folder / "trim_range", "trim_range", minutes=30)
-    found = spice.figures(text)
+    found = run_sweeps(setup, RANGE_CODES, setup.folder / "trim_range", "trim range of P0 to P7")
     figures, sides, steps = {}, [], []
     for k in range(PREAMPS):
-        try:
-            crossing = {code: found[f"crossing_c{code}_p{k}"] for code in RANGE_CODES}
-        except KeyError as missing:
-            raise SpiceError(f"the trim range run printed no {missing.args[0]}") from None
+        crossing = {code: found[code][0][k] for code in RANGE_CODES}
         middle = (crossing[7] + crossing[8]) / 2
         down, up = middle - crossing[0], crossing[15] - middle
         steps.append(crossing[8] - crossing[7])
         sides.append(min(down, up))
         figures |= {f"range_down_p{k}_mv": down, f"range_up_p{k}_mv": up, f"step_p{k}_mv": steps[-1]}
-    figures |= {"step_min_mv": min(steps), "step_max_mv": max(steps), "range_mv": min(sides)}
+    figures |= {"step_min_mv": min(steps), "step_max_mv": max(steps), "range_mv": min(sides),
+                "sweep_lag_mv": max(max(found[code][1]) for code in RANGE_CODES)}
     return figures
 
 

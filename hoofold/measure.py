@@ -50,6 +50,23 @@ def sweep_transitions(inputs, codes):
     return levels
 
 
+
+def zero_crossing(inputs, values, near):
+    """The input at which values crosses zero, by linear interpolation, taking the crossing nearest
+    to near where there are several."""
+    inputs, values = np.asarray(inputs, float), np.asarray(values, float)
+    if inputs.ndim != 1 or inputs.shape != values.shape or inputs.size < 2:
+        raise MeasureError("a crossing needs two equal series of at least two points")
+    if not (np.isfinite(inputs).all() and np.isfinite(values).all()):
+        raise MeasureError("the series hold a value that is not a number")
+    sign = np.signbit(values)
+    changes = np.nonzero(sign[:-1] != sign[1:])[0]
+    if changes.size == 0:
+        raise MeasureError("the values never cross zero")
+    first, second = values[changes], values[changes + 1]
+    found = inputs[changes] + (inputs[changes + 1] - inputs[changes]) * first / (first - second)
+    return float(found[np.argmin(np.abs(found - near))])
+
 def _levels(levels):
     levels = np.asarray(levels, float)
     if levels.shape != (CODES - 1,):

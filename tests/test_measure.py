@@ -98,7 +98,23 @@ def test_sfdr_of_a_known_spur():
     lambda: measure.spectrum_figures([1.0, 2.0]),
     lambda: measure.spectrum_figures(np.full(64, np.nan)),
     lambda: measure.sweep_transitions([0.0, 0.0], [0, 1]),
+    lambda: measure.zero_crossing([0.0, 1.0], [1.0, 2.0], 0.5),
+    lambda: measure.zero_crossing([0.0, 1.0], [1.0], 0.5),
+    lambda: measure.zero_crossing([0.0, 1.0], [1.0, np.nan], 0.5),
 ])
 def test_bad_records_fail_clearly(call):
     with pytest.raises(MeasureError):
         call()
+
+
+def test_zero_crossing_interpolates_in_either_direction():
+    inputs = np.linspace(-10.0, 10.0, 21)
+    assert measure.zero_crossing(inputs, 2.0 * (inputs - 3.3), 0.0) == pytest.approx(3.3)
+    assert measure.zero_crossing(inputs[::-1], -2.0 * (inputs[::-1] - 3.3), 0.0) == pytest.approx(3.3)
+
+
+@pytest.mark.parametrize("near, expected", [(-5.0, -4.2), (6.0, 7.5)])
+def test_zero_crossing_takes_the_one_nearest(near, expected):
+    inputs = np.linspace(-10.0, 10.0, 201)
+    values = (inputs + 4.2) * (inputs - 7.5)
+    assert measure.zero_crossing(inputs, values, near) == pytest.approx(expected, abs=1e-6)
