@@ -20,10 +20,10 @@ Integration
    * - ramp, residual, power, the trim search
      - Gear, ``reltol=2e-3``, ``tran 5p … 0 200p``, KLU, ``rshunt=1e9``
      - ``INTEGRATION`` and ``tran()`` in ``hoofold/bench.py``
-   * - residual and trim_range DC sweeps
-     - 1 mV steps of half the differential input (2 mV at the input), from 0 V out to
-       each end of the range, default solver, ``rshunt=1e12``
-     - ``DC_STEP``, ``crossing_sweeps`` and ``RSHUNT_DC`` in ``hoofold/bench.py``
+   * - static crossings of residual and trim_range
+     - the same, with ``tran 5p … 0 2n``: the clock stops in track and the input sweeps
+       down to −410 mV, back, up to +410 mV and back at 2 mV a nanosecond
+     - ``SWEEP_RATE``, ``SWEEP_MAX_STEP`` and ``sweep_control`` in ``hoofold/bench.py``
    * - trim_cell (``signoff/trim_preamp.toml``)
      - Gear, ``reltol=1e-4``, ``tran 5p 14n 0 20p``, two settling runs
      - ``benches/trim_cell.sp``

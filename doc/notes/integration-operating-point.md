@@ -36,10 +36,29 @@ bench runs its DC sweeps in a deck of their own and passes the tap levels to its
 as numbers. The droop of the held select gates from real leakage over a whole trim is not
 simulated.
 
-## Still open
+## Static crossings by transient
 
-Seed 7 at tt did not finish the DC sweep of the residual within 30 minutes, where the
-bench stops it, and seed 13 failed its operating point there, while the other seeds run
-by hand took about two minutes each. The cause
-is not found yet. The lasting fix is a DC path for every bootstrap island of track_hold,
-or crossings measured by transient instead of by DC sweeps.
+The DC sweeps kept failing after that. Seed 7 at tt did not finish the residual's sweep
+within 30 minutes and seed 13 failed its operating point, trim_range at slow did not
+finish in 21 minutes, and the post-session CI run timed out at 120 minutes, five residual
+seeds and the slow trim range among the runs that hung. A DC analysis is the wrong tool
+here: in track the bootstrap capacitors of track_hold float, so the boosted gate of the
+sampling switch, and with it the hold node, is fixed only by whatever shunt the solver
+is given.
+
+The static crossings are now taken in a transient of the short netlist. The clock is
+high for the operating point and the first nanosecond, so every bootstrap is charged in
+hold, and then stays in track. The input then sweeps from 0 V down to -410 mV, back, up
+to +410 mV and back, at 2 mV of input a nanosecond, and the crossing of each preamp is
+the mean of the two passes through it, which cancels the chain's lag (1.9 to 2.4 mV a
+pass). The bootstrap charge is held for the whole sweep, as in a real track phase.
+
+| run | DC sweep | transient sweep |
+|---|---|---|
+| residual seed 1, tt, untrimmed crossings of P0 to P5 | -342.791, -250.627, -148.852, -45.995, 51.353, 148.918 mV | -342.803, -250.634, -148.859, -46.010, 51.348, 148.908 mV |
+| trim_range, tt | 21.3 mV | 21.19 mV, 131 s of CPU |
+| trim_range, slow | did not finish | 28.81 mV, 125 s of CPU |
+
+The two methods agree within 0.02 mV. The runs are `python3 -m hoofold.bench trim_range
+--corner tt` and `--corner slow`, and the untrimmed sweep of `residual --seed 1`, all
+with the extracted trim_preamp.
