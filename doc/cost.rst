@@ -21,7 +21,7 @@ Integration
      - Gear, ``reltol=2e-3``, ``tran 5p … 0 200p``, KLU, ``rshunt=1e9``
      - ``INTEGRATION`` and ``tran()`` in ``hoofold/bench.py``
    * - static crossings of residual and trim_range
-     - the same, with ``tran 5p … 0 2n``: the clock stops in track and the input sweeps
+     - the same, with ``tran 5p … 0 4n``: the clock stops in track and the input sweeps
        down to −410 mV, back, up to +410 mV and back at 2 mV a nanosecond
      - ``SWEEP_RATE``, ``SWEEP_MAX_STEP`` and ``sweep_control`` in ``hoofold/bench.py``
    * - trim_cell (``signoff/trim_preamp.toml``)

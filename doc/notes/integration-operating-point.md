@@ -59,6 +59,8 @@ pass). The bootstrap charge is held for the whole sweep, as in a real track phas
 | trim_range, tt | 21.3 mV | 21.19 mV, 131 s of CPU |
 | trim_range, slow | did not finish | 28.81 mV, 125 s of CPU |
 
-The two methods agree within 0.02 mV. The runs are `python3 -m hoofold.bench trim_range
+The two methods agree within 0.02 mV. A 4 ns step limit in place of 2 ns moved the trim
+range at tt by 0.0005 mV and the smallest step by 0.0013 mV, at 79 s of CPU in place of
+131 s, so the benches take 4 ns. The runs are `python3 -m hoofold.bench trim_range
 --corner tt` and `--corner slow`, and the untrimmed sweep of `residual --seed 1`, all
 with the extracted trim_preamp.
