@@ -88,17 +88,16 @@ Cost of the converter benches
    * - ramp
      - the search on the short netlist (about 40 cycles), then 306 samples of the whole
        core in four runs side by side, each with three cycles of warm-up
-     - 4,190 s of CPU, 23.6 minutes at cold on the extracted cell; 2,500 s and 16.5
-       minutes on the schematic cell
+     - 3,512 s of CPU and 30.3 minutes at tt, with a machine load of 7 to 13
    * - residual
-     - 2 DC sweeps in a deck of their own, then about 40 cycles of search and 32 cycles
-       of bisection on the short netlist, 8 more cycles for each crossing outside the
-       first window
-     - 894 s of CPU at tt, seed 1, before the DC sweeps moved to their own deck
+     - the static sweep at code 8 (about 210 points) in a deck of its own, then about 40
+       cycles of search and 32 cycles of bisection on the short netlist, 8 more cycles
+       for each crossing outside the first window
+     - 645 to 889 s of CPU a seed at tt (seeds 7, 10, 11, 13, 14, 16, 18, 19 and 20,
+       machine load 7 to 13)
    * - trim_range
-     - 8 DC sweeps of 206 points on the short netlist
-     - 311 s at cold and 341 s at slow with the earlier 32 sweeps of 26 points; the
-       sweeps from 0 V were timed on a shared machine only
+     - four static sweeps of about 210 points on the short netlist
+     - 79 to 98 s of CPU at tt, cold and fast; 125 s at slow with a 2 ns step limit
    * - power
      - 60 cycles of the whole core
      - not run on this cut by hand; about 650 s from the cycle cost above

@@ -92,11 +92,13 @@ Plan review
      - medium
      - Step 2.75 mV at tt, at least 2.1 mV at cold and at most 3.4 mV at slow.
      - trim_range row at every corner, on the extracted trim_preamp, and the
-       trim_range_drawn row of ``signoff/trim_preamp.toml``. trim_range gives 17.55 mV at
-       cold and 24.33 mV at slow, with steps of 2.00 and 2.81 to 3.33 mV
-       (``python3 -m hoofold.bench trim_range``). The cell's own range on its extraction
-       (``benches/trim_cell.sp``) is 24.2, 33.1, 19.2 and 22.8 mV at tt, slow, cold and
-       fast. Met. The step at cold stays below 2.1 mV, in signoff/pending as trim_step.
+       trim_range_drawn row of ``signoff/trim_preamp.toml``. trim_range gives 21.19,
+       28.81, 18.12 and 20.39 mV at tt, slow, cold and fast, with steps of 2.54 to 2.83,
+       3.40 to 3.79, 2.06 to 2.17 and 2.48 to 2.72 mV (``python3 -m hoofold.bench
+       trim_range`` with the transient static sweeps). The cell's own range on its
+       extraction (``benches/trim_cell.sp``) is 24.2, 33.1, 19.2 and 22.8 mV. Met. The
+       step stays below 2.1 mV at cold and above 3.4 mV at slow, in signoff/pending as
+       trim_step.
    * - R9
      - At a true yield of exactly 99%, two samples of 200 draws both pass only 46% of
        the time.
@@ -202,9 +204,9 @@ it (V). Each finding below names the run that covers it in this cut.
      - One sampling path: an identical bootstrapped switch on the same hold nodes,
        gated by TRK through the same cells, behind bootstrapped tap selects.
      - residual row over 20 seeds at tt, and ``benches/blocks/track_hold_cal.sp``.
-       The residual bench at tt gives 1.92 to 3.98 mV at the input after trim for seeds
-       1 to 6 and 8 to 10 (seed 1: 5.60 mV held), against 10.2 mV for seed 3 on the first
-       cut. Seed 7's DC sweep did not finish, so the row stays in signoff/pending. In track_hold_cal the held difference of a tap in trim mode differs
+       The residual bench at tt gives 1.92 to 3.98 mV at the input after trim over seeds
+       1 to 20, run one seed at a time (seed 1: 5.60 mV held), against 10.2 mV for seed 3
+       on the first cut. Met, with seeds 10 and 16 at 3.98 mV. In track_hold_cal the held difference of a tap in trim mode differs
        from the same level through INP and INN by 0.71 mV at tt and 2.21 mV at slow
        (limit 0.5 mV), and the hold nodes end the track phase in trim mode 6.45 mV (tt)
        and 7.98 mV (slow) below their taps, mostly in common mode (limit 1.25 mV).

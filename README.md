@@ -29,20 +29,18 @@ and the design review of the plan, with the run behind each finding, is in
 
 ## Results
 
-The figures below are from single benches run during this cut's design, each at one
-corner, in ngspice 45: schematic cells with the drawn trim_preamp's extraction in every
-converter bench (trim_range_drawn is on the extraction alone). The whole `signoff run`
-was not completed on this cut during its design, so rows without a figure here get their
-first figures from CI. The limits are the specification's.
+The figures below are from single benches, each run at one corner in ngspice 45 on this
+cut: schematic cells with the drawn trim_preamp's extraction in every converter bench
+(trim_range_drawn is on the extraction alone). The limits are the specification's.
 
 | row | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | | | 2 (missed) | | ramp at cold, graded ring with the first try of the edge preamps |
-| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (worst of seeds 1 to 6, 8 to 10, 12 and 15 to 17; the DC sweeps of seeds 7 and 13 did not finish) | | | | residual, tt, one seed at a time |
-| trim_range: smaller side of the smallest preamp | at least 15 mV | 21.3 mV | 24.3 mV (earlier sweeps) | 18.3 mV | 20.5 mV | trim_range at each corner |
+| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL −0.324, INL −0.393 LSB) | 3 (DNL −0.319, INL +0.614 LSB) | COLD_FIGURE | 3 (DNL −0.329, INL +0.441 LSB) | `python3 -m hoofold.bench ramp --corner C` |
+| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (seeds 1 to 20, worst seeds 10 and 16) | | | | `python3 -m hoofold.bench residual --corner tt --seed N`, one seed at a time |
+| trim_range: smaller side of the smallest preamp | at least 15 mV | 21.19 mV | 28.81 mV | 18.12 mV | 20.39 mV | `python3 -m hoofold.bench trim_range --corner C` |
 | trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
 | power: supply power, ladder aside | at most 12 mW | | | | | first landing 10.1 mW; the edge preamps add 0.8 mW |
-| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.78 mV (mean of seeds 1 to 6 and 8 to 10) | | | | residual, tt, one seed at a time |
+| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.78 mV (mean of seeds 1 to 6 and 8 to 10), 3.68 mV (mean of seeds 7, 10, 11, 13, 14, 16, 18, 19 and 20) | | | | residual, tt, one seed at a time |
 | linearity_yield, sndr, sfdr, model_agreement | | not built | | | | the model is not built yet |
 | sequencer rows | | not built | | | | trim_seq is not built yet |
 
@@ -85,8 +83,8 @@ bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
 | bench | netlist | what it prints |
 |---|---|---|
 | ramp | trim search on the short netlist, then a 250 MS/s ramp of 4.5 samples per LSB on the whole core, 2 LSB over range at each end, in four parts side by side | `min_code_hits`, the trim codes |
-| residual | short netlist: DC crossings at code 8, the trim search, then a bisection of each trimmed crossing at the converter's input | `max_error_mv` (input-referred), `max_held_error_mv`, `untrimmed_rms_mv` |
-| trim_range | short netlist, DC crossing of every P*k* at codes 0, 7, 8 and 15 | `range_mv`, the smaller side of the smallest preamp from the midpoint of codes 7 and 8 |
+| residual | short netlist: static crossings at code 8, the trim search, then a bisection of each trimmed crossing at the converter's input | `max_error_mv` (input-referred), `max_held_error_mv`, `untrimmed_rms_mv` |
+| trim_range | short netlist, static crossing of every P*k* at codes 0, 7, 8 and 15 | `range_mv`, the smaller side of the smallest preamp from the midpoint of codes 7 and 8 |
 | power | whole core, near-Nyquist full-scale sine, supply power after 20 cycles | `supply_mw` |
 | trim_cell (`signoff/trim_preamp.toml`) | the extracted trim_preamp between a preamp1 and a folder input, DC crossings at codes 0, 7, 8 and 15 and settling at 250 MS/s | `range_mv`, `step_mv`, the settling errors |
 
@@ -94,3 +92,10 @@ The short netlist (`hoofold_chain`) keeps the four comparators at m = 0, which
 observe the eight trimmed preamps, and loads every other ring tap with the input
 stage of a comparator in reset. Until the trim sequencer exists, its search runs in
 the ngspice control language of the benches (`hoofold/bench.py`).
+
+The static crossings come from a transient, not from a DC analysis. The clock stops in
+track after its first nanosecond, and the input sweeps slowly down through the crossings
+of P0 to P3 and back, then up through those of P4 to P7 and back. Each crossing is the
+mean of its two passes, which cancels the chain's lag. In a DC analysis the bootstrap
+capacitors of the sampling switches float, so the switch gates have no defined voltage
+and the solver fails for some seeds and corners.
