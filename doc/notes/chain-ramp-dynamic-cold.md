@@ -129,7 +129,7 @@ changed for the run only:
 | none | ±0.31 LSB | narrowest code 0.667 decided, 0.670 on the ring at +200 ps | decision at 1 mV 650 ps at cold, 600 ps at slow (comparator_speed) |
 | channel copy on STB, as above | ±0.009 LSB | 0.889 decided | reset input capacitance 122.7 fF against 20.0 fF at cold, and chain_step at slow leaves 22.2 mV from −400 mV and 12.1 mV from +400 mV against 2.76 and 1.73 mV |
 | 2 kΩ in series with each gate | ±0.13 LSB at the gates | 0.667 decided (code 11 with three samples) | decision at 1 mV 704 ps at cold |
-| 5 kΩ in series with each gate | ±0.057 LSB at the gates, ±0.068 LSB 400 ps after the strobe | 0.889 decided on codes 4 to 13 | decision at 1 mV 754 ps at cold and 690 ps at slow; median decision in the ramp 456 ps against 390 ps |
+| 5 kΩ in series with each gate | ±0.057 LSB at the gates, ±0.068 LSB 400 ps after the strobe | 0.889 decided on codes 4 to 13 | decision at 1 mV 754 ps at cold and 690 ps at slow; median decision in the ramp 456 ps against 390 ps, and 2 samples of one comparator undecided when the strobe fell against 1 |
 
 The channel copy fixes the ramp but keeps the compare-phase load on the ring through
 hold, which the chain's settling cannot afford. A series resistor keeps each
@@ -138,6 +138,15 @@ own tap, the gate difference keeps its zero where the tap has it, and the ring s
 charge only after the decision. With 5 kΩ the decided shifts of part 0 stay within
 1.5 mV, against 3.9 mV. The ring itself still bends, by up to 2.8 mV at +200 ps, but
 the comparators no longer see it.
+
+We then ran the other three parts with 5 kΩ, with the same trim codes, for the whole
+ramp at cold. The fewest hits is still 3, but only on code 3, which the static sweep
+already leaves 0.853 LSB wide. Every other code has four samples or more, the decided
+widths of codes 4 to 62 lie between 0.889 and 1.111 LSB, and no decided transition moves
+more than 2.35 mV from the ring's crossing before the strobe. The worst DNL is −0.321 LSB
+(code 3) and the worst INL 0.499 LSB, against +0.358 and 0.551 LSB as drawn. The
+resistors were ideal, so the parasitic capacitance of a drawn resistor is not in these
+figures.
 
 The resistor costs 90 to 100 ps of decision time at 1 mV, and the decision already
 misses its 300 ps target at slow (signoff/pending, comparator_speed), so we did not put
