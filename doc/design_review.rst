@@ -41,7 +41,8 @@ Plan review
        constants, power budget 9.8 mW.
      - ``benches/blocks/chain_step.sp`` at slow, now on the drawn ring with a comparator
        input stage on every tap and the core's route loads. After a full-scale step from
-       −400 mV, 2.07 mV is left at the strobe (0.80 mV from +400 mV), against 1.25 mV.
+       −400 mV, 2.76 mV is left at the strobe (1.73 mV from +400 mV) on this cut, against
+       1.25 mV (2.07 and 0.80 mV on the earlier cut of the front).
        The ring settles slowly behind the comparators' input capacitance
        (``doc/notes/comp-input-stage-bound.md``). Open, in signoff/pending as chain_settling.
    * - R3
@@ -279,7 +280,7 @@ it (V). Each finding below names the run that covers it in this cut.
      - high
      - The chain settles to 0.1 LSB at the strobe, and the model carries the residue.
      - Comes with the model, which the power bench's record is compared with
-       (signoff/pending, model and sndr). chain_step at slow still leaves 2.07 mV
+       (signoff/pending, model and sndr). chain_step at slow still leaves 2.76 mV
        (R2 above).
    * - V1
      - Mismatch draws follow a netlist's device order, so a block deck or the chain gives

@@ -44,7 +44,7 @@ Contributors
      - INL ±0.167 LSB, DNL +0.152 and −0.067 LSB
      - ``front_static.sp`` at slow, no mismatch, code 8
    * - settling at the strobe
-     - 2.07 mV after a full-scale step
+     - 2.76 mV after a full-scale step
      - ``chain_step.sp`` at slow, a dynamic error that a static sweep does not see
 
 The trim removes each trimmed preamp's own offset, so preamp mismatch reaches the
