@@ -46,6 +46,11 @@ Contributors
    * - settling at the strobe
      - 2.76 mV after a full-scale step
      - ``chain_step.sp`` at slow, a dynamic error that a static sweep does not see
+   * - strobe kick on the ring
+     - +0.315 and −0.312 LSB of crossing shift
+     - ``ring_strobe_kick.sp`` at slow, no mismatch: the comparator input pairs pull the
+       interpolated taps towards the folder taps while they decide
+       (``doc/notes/chain-ramp-dynamic-cold.md``)
 
 The trim removes each trimmed preamp's own offset, so preamp mismatch reaches the
 transitions only through the residual between 0 and one step. Its mean of half a step is
@@ -95,7 +100,10 @@ The bound takes the worst static error at every transition, so it is pessimistic
 the worst static errors sit at the folder nodes and in the two end segments
 (``doc/notes/chain-ring-grading.md``), and the plan's Monte Carlo of these terms, which uses
 each transition's own error, put the third case at 99.9%. That Monte Carlo was not rerun
-here. Either way, the first-cut comparator is far from any yield. Its offset
+here. The strobe kick found after this table was drawn up is not in it. It is systematic
+and repeats on every ring segment, so it adds to the static ring error at each transition
+and takes the margins of the second and third cases down by up to 0.3 LSB. Either way,
+the first-cut comparator is far from any yield. Its offset
 must come down by a factor of about three before the ring's static error matters, and
 ``doc/notes/comp-input-stage-bound.md`` shows that no input stage within the ring's
 settling budget gets there. The comparator needs an offset correction of its own (a
