@@ -35,7 +35,7 @@ cut: schematic cells with the drawn trim_preamp's extraction in every converter 
 
 | row | limit | tt | slow | cold | fast | run |
 |---|---|---|---|---|---|---|
-| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL −0.324, INL −0.393 LSB) | 3 (DNL −0.319, INL +0.614 LSB) | COLD_FIGURE | 3 (DNL −0.329, INL +0.441 LSB) | `python3 -m hoofold.bench ramp --corner C` |
+| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL −0.324, INL −0.393 LSB) | 3 (DNL −0.319, INL +0.614 LSB) | 3 (DNL +0.358/−0.321, INL +0.551 LSB) | 3 (DNL −0.329, INL +0.441 LSB) | `python3 -m hoofold.bench ramp --corner C` |
 | trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (seeds 1 to 20, worst seeds 10 and 16) | | | | `python3 -m hoofold.bench residual --corner tt --seed N`, one seed at a time |
 | trim_range: smaller side of the smallest preamp | at least 15 mV | 21.19 mV | 28.81 mV | 18.12 mV | 20.39 mV | `python3 -m hoofold.bench trim_range --corner C` |
 | trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
