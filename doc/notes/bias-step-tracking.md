@@ -5,9 +5,9 @@ Residual seed 3 at tt stopped with it in the trim search (timestep too small at 
 and the ramps and the 20 residual seeds of this cut were run on the plain mirror. It is
 the next step for the trim step rows (trim_step in signoff/pending).
 
-The DAC unit current Iu of the trimmed preamps now comes from a replica of the trim_preamp
-input pair, so Iu scales with the pair's transconductance. Before, Iu was a fixed copy of
-IBIAS, so the input-referred step 2·Iu/(gm2·A1) followed every change of gm2 and of the
+In this design the DAC unit current Iu of the trimmed preamps comes from a replica of the trim_preamp
+input pair, so Iu scales with the pair's transconductance. In the landed cell Iu is a fixed
+copy of IBIAS, so the input-referred step 2·Iu/(gm2·A1) follows every change of gm2 and of the
 preamp1 gain A1 over the corners (2.17 mV at cold and 3.81 mV at slow in trim_cell).
 
 ## Operation
