@@ -113,11 +113,34 @@ minutes). front_static takes 1 to 2 minutes and the others under 80 s.
 The whole run
 -------------
 
-The whole ``signoff run`` was started five times on this cut in a fresh clone and
-stopped each time on an operating point that did not converge
-(``doc/notes/integration-operating-point.md``), so it has no measured time here. From
-the figures above, its four ramps, 20 residual seeds, eight trim_range runs (four of them
-for the planted fault) and the power run add up to about 38,000 s of CPU, about 80
-minutes on 8 cores, against the 60 minutes and 20,000 s planned (signoff/pending,
-signoff_time). The two levers are the same as before: the 20 residual seeds and the four
-ramps, which the extracted trim_preamp now makes 27% dearer a cycle.
+``.ci/run`` ran once, whole, on commit aa6dc40 in a fresh clone with an empty HOME on
+this 8-core machine, and took 84 minutes 55 seconds and 36,904 s of user CPU (106 s of
+system time), against the 60 minutes and 20,000 s planned (signoff/pending,
+signoff_time). Another designer's two ngspice runs shared the machine during its first
+15 minutes or so. signoff's spec check took 4,927 s, its fault check 99 s and the whole
+``signoff/trim_preamp.toml`` under a minute.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - bench
+     - wall time in that run
+   * - ramp
+     - 46.7, 47.2, 49.2 and 47.6 minutes at tt, slow, cold and fast, all four side by
+       side with four residual seeds, 20 ngspice runs on 8 cores
+   * - residual
+     - 13 to 33 minutes a seed, 20 seeds
+   * - trim_range
+     - 89 to 106 s a corner
+   * - power
+     - 11.3 minutes, started last with one residual seed beside it
+   * - fault check
+     - 99 s, trim_range at four corners on the patched bias
+
+Three things set the total. The four ramps and the 20 residual seeds are 90% of the
+CPU. Each ramp runs four ngspice processes while signoff counts it as one job, so the
+first half hour ran 20 processes on 8 cores. And the power run started last, so the
+run ended with one or two jobs on an idle machine for about 12 minutes. Drawing
+trim_preamp's tail as four wide devices cut a cycle of the core by about 11.5% in a
+probe (``doc/notes/layout-tail-width.md``), and is not in this cut.
