@@ -240,8 +240,11 @@ it (V). Each finding below names the run that covers it in this cut.
        DNL +0.091/−0.075, +0.152/−0.067, +0.155/−0.141 and +0.107/−0.083. Met at tt
        only. The folders compress away from their crossings and the compression changes
        with the corner, so one grading cannot fit every corner
-       (``doc/notes/chain-ring-grading.md``). codes_corners stays open in signoff/pending,
-       with its attempts in ``doc/notes/codes-corners-attempts.md``.
+       (``doc/notes/chain-ring-grading.md``). The ramps of this cut give 3 hits at every
+       corner, so codes_corners is met (``doc/notes/codes-corners-attempts.md``), but the
+       comparators' kick on the ring at the strobe narrows the codes next to each folder
+       tap to 0.651 LSB at cold in the ramp, below the 0.667 LSB that three samples need
+       (``doc/notes/chain-ramp-dynamic-cold.md``, ring_kickback in signoff/pending).
    * - L5
      - The residual bench reported the crossing at the hold nodes.
      - medium
