@@ -108,7 +108,7 @@ Cost of the converter benches
 The block benches' CPU times are printed by ``make review``, ``make static`` and
 ``make crossings`` in each result file (``cpu_s``). The longest are track_hold_tau
 (about 8 minutes), track_hold_cal (18 to 22 minutes) and track_hold_hd3 (about 9.5
-minutes). front_static takes 1 to 2 minutes and the others under 80 s.
+minutes). front_static takes about 60 s (two 402 ns sweeps) and the others under 80 s.
 
 The whole run
 -------------

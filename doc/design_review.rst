@@ -236,7 +236,9 @@ it (V). Each finding below names the run that covers it in this cut.
      - high
      - Static INL and DNL within ±0.1 LSB at every corner, closed with L3.
      - ``benches/blocks/front_static.sp`` (``make static``) on the graded ring. INL
-       +0.095/−0.090 at tt, ±0.167 at slow, ±0.153 at cold and +0.085/−0.104 at fast.
+       +0.095/−0.090 at tt, ±0.167 at slow, ±0.153 at cold and +0.085/−0.104 at fast
+       from its DC sweep on the earlier cut of the front. On this cut, as a transient
+       sweep, +0.095/−0.089, +0.159/−0.162, +0.148/−0.149 and +0.085/−0.104.
        DNL +0.091/−0.075, +0.152/−0.067, +0.155/−0.141 and +0.107/−0.083. Met at tt
        only. The folders compress away from their crossings and the compression changes
        with the corner, so one grading cannot fit every corner

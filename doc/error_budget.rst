@@ -42,7 +42,9 @@ Contributors
      - hand estimate from the kit's rsil mismatch (1.2% over the square root of the area in µm², 21 to 30 µm² a unit), not simulated
    * - static ring error
      - INL ±0.167 LSB, DNL +0.152 and −0.067 LSB
-     - ``front_static.sp`` at slow, no mismatch, code 8
+     - ``front_static.sp`` at slow, no mismatch, code 8, as a DC sweep on the earlier cut
+       of the front; the transient sweep of this cut gives INL +0.159/−0.162 and DNL
+       +0.149/−0.068 LSB
    * - settling at the strobe
      - 2.76 mV after a full-scale step
      - ``chain_step.sp`` at slow, a dynamic error that a static sweep does not see

@@ -1,4 +1,4 @@
-Static transitions of the front, from a DC sweep onto the ring taps
+Static transitions of the front, from slow sweeps onto the ring taps
 
 .include $ROOT/spice/hoofold_core.spice
 .include $ROOT/spice/comparator_load.spice
@@ -12,13 +12,14 @@ vrefb refb_source 0 0.625
 rrefb refb_source REFB 1
 ibias VDDA IBIAS 50u
 
-* clock held low, so the hold nodes track
-vclk clk_source 0 0
+* clock high for the operating point, so every bootstrap is charged in hold, then low,
+* so the hold nodes track
+vclk clk_source 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 rclk clk_source CLK 50
 
 * input: 100 ohm differential source around 0.85 V; vhalf sets half the difference
 vcm cm 0 0.85
-vhalf inp_source cm 0
+vhalf inp_source cm pwl(0 -0.198 6n -0.198 402n 0.198)
 einn inn_source cm inp_source cm -1
 rinp inp_source INP 50
 rinn inn_source INN 50
@@ -136,56 +137,98 @@ xload30 TP30 TN30 VDDD 0 comparator_load
 xload31 TP31 TN31 VDDD 0 comparator_load
 xload_coarse ACP ACN VDDD 0 comparator_load
 
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 klu rshunt=1e9
 .control
 set noaskquit
-save v(TP0) v(TN0) v(TP1) v(TN1) v(TP2) v(TN2) v(TP3) v(TN3) v(TP4) v(TN4) v(TP5) v(TN5) v(TP6) v(TN6) v(TP7) v(TN7)
+save v(inp_source) v(cm) v(TP0) v(TN0) v(TP1) v(TN1) v(TP2) v(TN2) v(TP3) v(TN3) v(TP4) v(TN4) v(TP5) v(TN5) v(TP6) v(TN6) v(TP7) v(TN7)
 + v(TP8) v(TN8) v(TP9) v(TN9) v(TP10) v(TN10) v(TP11) v(TN11) v(TP12) v(TN12) v(TP13) v(TN13) v(TP14) v(TN14) v(TP15) v(TN15)
 + v(TP16) v(TN16) v(TP17) v(TN17) v(TP18) v(TN18) v(TP19) v(TN19) v(TP20) v(TN20) v(TP21) v(TN21) v(TP22) v(TN22) v(TP23) v(TN23)
 + v(TP24) v(TN24) v(TP25) v(TN25) v(TP26) v(TN26) v(TP27) v(TN27) v(TP28) v(TN28) v(TP29) v(TN29) v(TP30) v(TN30) v(TP31) v(TN31)
 
-* The sweep runs 8.5 mV past crossings 1 and 63. It may not start much lower, because the
-* operating point at -420 mV failed at cold. Past both ends the circle goes on through the edge preamps.
-* Comparators 0 to 27 take their last fall, because the fall of crossing -1 (comparator 27)
-* lies below -400 mV. Crossing 0, where the coarse bit splits the circle, is never counted.
-* The sweep variable is half the difference.
-dc vhalf -0.198 0.198 0.25m
-
-* comparator i sees crossings j = (i + 4) mod 32 and j + 32; 28 to 31 fall at the first
-let crossing = vector(64)
+* Two sweeps of half the difference at 1 mV a nanosecond, up from -198 mV and down from
+* +198 mV, with the clock stopped in track. Each crossing is the mean of the two, which
+* cancels the chain's lag. A DC sweep cannot be used here, because in track the bootstrap
+* capacitors of track_hold float and the DC solution has no defined switch gate. The sweep
+* runs 8.5 mV past crossings 1 and 63. Past both ends the circle goes on through the edge
+* preamps. Comparators 0 to 27 take their last fall going up, because the fall of crossing
+* -1 (comparator 27) lies below -400 mV. Crossing 0, where the coarse bit splits the
+* circle, is never counted.
+let crossing = vector(64) * 0
 let slope = vector(64)
-let comparator = 0
-while comparator lt 32
-  let first = comparator + 4 - 32 * floor((comparator + 4) / 32)
-  let difference = v(TP{$&comparator}) - v(TN{$&comparator})
-  let gain = deriv(difference) / 2
-  let at_first = 1
-  let at_second = 1
-  if comparator lt 28
-    meas dc at_first when difference=0 rise=1
-    meas dc at_second when difference=0 fall=last
-  else
-    meas dc at_second when difference=0 rise=1
-    if comparator gt 28
-      meas dc at_first when difference=0 fall=1
+let up_crossing = vector(64)
+let pass = 0
+while pass lt 2
+  if pass eq 1
+    alter @vhalf[pwl] = [ 0 0.198 6n 0.198 402n -0.198 ]
+  end
+  tran 5p 402n 0 4n
+  let vin = v(inp_source) - v(cm)
+
+  * comparator i sees crossings j = (i + 4) mod 32 and j + 32; 28 to 31 fall at the first
+  let comparator = 0
+  while comparator lt 32
+    let first = comparator + 4 - 32 * floor((comparator + 4) / 32)
+    let difference = v(TP{$&comparator}) - v(TN{$&comparator})
+    let gain = deriv(difference) / 2e6
+    let at_first = 1
+    let at_second = 1
+    if pass eq 0
+      if comparator lt 28
+        meas tran at_first find vin when difference=0 rise=1 td=6n
+        meas tran at_second find vin when difference=0 fall=last
+        meas tran slope_first find gain when difference=0 rise=1 td=6n
+        meas tran slope_second find gain when difference=0 fall=last
+      else
+        meas tran at_second find vin when difference=0 rise=1 td=6n
+        meas tran slope_second find gain when difference=0 rise=1 td=6n
+        if comparator gt 28
+          meas tran at_first find vin when difference=0 fall=1 td=6n
+          meas tran slope_first find gain when difference=0 fall=1 td=6n
+        end
+      end
+    else
+      if comparator lt 28
+        meas tran at_first find vin when difference=0 fall=last
+        meas tran at_second find vin when difference=0 rise=1 td=6n
+      else
+        meas tran at_second find vin when difference=0 fall=last
+        if comparator gt 28
+          meas tran at_first find vin when difference=0 rise=last
+        end
+      end
     end
-  end
-  if comparator ne 28
-    if abs(at_first) gt 0.5
-      echo "error: no crossing $&first on comparator $&comparator"
+    if comparator ne 28
+      if abs(at_first) gt 0.5
+        echo "error: no crossing $&first on comparator $&comparator"
+      end
+      let crossing[first] = crossing[first] + 1000 * at_first
+      if pass eq 0
+        let up_crossing[first] = 2000 * at_first
+        let slope[first] = abs(slope_first)
+      end
     end
-    meas dc slope_first find gain at=at_first
-    let crossing[first] = 2000 * at_first
-    let slope[first] = abs(slope_first)
+    if abs(at_second) gt 0.5
+      echo "error: no second crossing on comparator $&comparator"
+    end
+    let crossing[first + 32] = crossing[first + 32] + 1000 * at_second
+    if pass eq 0
+      let up_crossing[first + 32] = 2000 * at_second
+      let slope[first + 32] = abs(slope_second)
+    end
+    let comparator = comparator + 1
   end
-  if abs(at_second) gt 0.5
-    echo "error: no second crossing on comparator $&comparator"
-  end
-  meas dc slope_second find gain at=at_second
-  let crossing[first + 32] = 2000 * at_second
-  let slope[first + 32] = abs(slope_second)
-  let comparator = comparator + 1
+  let pass = pass + 1
 end
+
+* half the difference between the two passes, largest over the transitions
+let lag = vector(63)
+let j = 0
+while j lt 63
+  let lag[j] = abs(up_crossing[j + 1] - crossing[j + 1])
+  let j = j + 1
+end
+let sweep_lag_mv = vecmax(lag)
+echo "sweep_lag_mv = $&sweep_lag_mv"
 
 * transitions 1 to 63 against their least-squares line, in LSB of that line
 let index = vector(63) + 1

@@ -46,8 +46,8 @@ limits are the specification's.
 | linearity_yield, sndr, sfdr, model_agreement | | not built | | | | the model is not built yet |
 | sequencer rows | | not built | | | | trim_seq is not built yet |
 
-The static ring error of the front without mismatch (`make static`) is ±0.095 LSB of INL
-at tt, ±0.167 at slow, ±0.153 at cold and +0.085/−0.104 at fast. The trimmed preamp is
+The static ring error of the front without mismatch (`make static`) is +0.095/−0.089 LSB of
+INL at tt, +0.159/−0.162 at slow, +0.148/−0.149 at cold and +0.085/−0.104 at fast. The trimmed preamp is
 drawn in 2,685 µm² (94.3 × 28.4 µm) with 203 fF of wiring capacitance, DRC-clean and
 LVS-matched, and `doc/img/trim_preamp_layout.png` shows it.
 
@@ -71,7 +71,7 @@ in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`.
 
 Both make their own Python environment in `build/venv` from `requirements.txt` and
 build the netlists and the layout first. Outside CI, `make review` runs the block
-benches behind the design review table, `make static` the DC sweep of the front at every
+benches behind the design review table, `make static` the static sweep of the front at every
 corner, and `make crossings` each block's shortest bench at slow, cold and the three
 crossings that CI does not run (ff at 1.08 V and 85 °C, ss with best-case passives, ff
 with worst-case passives), with `-j` for runs side by side. `make layout` draws

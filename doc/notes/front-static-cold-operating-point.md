@@ -17,15 +17,19 @@ the bootstrap capacitors of the input switches float, their charge is undefined 
 and the solver wanders. This is the reason given in `hoofold/bench.py` for replacing the
 DC sweeps of the residual and trim_range benches by a slow transient sweep.
 
-## Workaround
+## Fix
 
-For `chain-ramp-dynamic-cold.md` we ran the same front, loads and trim pins in a
-transient. The clock starts high, so the operating point is found in hold, and drops into
-track after 1 ns. Half the input difference then runs from −212.5 mV to +212.5 mV
-and back, 8.5 µs a leg, and each crossing is the mean of the two legs. With every code
-at 8 this gives INL +0.139/−0.146 LSB, DNL +0.153/−0.128 LSB and a narrowest code of 0.872
-of the mean width, against ±0.153 LSB and −0.141 LSB from the DC sweep on an earlier cut.
-The lag between the legs is 0.28 mV at most, and the run takes about 160 s of CPU.
+front_static.sp now sweeps in a transient as the converter benches do. The clock is high
+for the operating point and the first nanosecond, then stays in track, and half the
+input difference sweeps up from −198 mV to +198 mV in 396 ns, then down again after an
+`alter` of the source. Each crossing is the mean of the two passes, which cancels a lag
+of 1.6 to 2.2 mV a pass. At tt it gives INL +0.095/−0.089 and DNL +0.090/−0.075 LSB,
+against +0.095/−0.090 and +0.091/−0.075 from the DC sweep on the earlier cut, and it
+runs at every corner in about 60 s of CPU:
 
-The bench itself is unchanged. `make static` needs the same move to a transient sweep
-before it runs at cold again.
+| corner | INL (LSB) | DNL (LSB) |
+|---|---|---|
+| tt | +0.095 / −0.089 | +0.090 / −0.075 |
+| slow | +0.159 / −0.162 | +0.149 / −0.068 |
+| cold | +0.148 / −0.149 | +0.153 / −0.136 |
+| fast | +0.085 / −0.104 | +0.108 / −0.083 |
