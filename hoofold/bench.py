@@ -410,6 +410,8 @@ def residual(setup):
         " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
     crossings, lags, taps = run_sweeps(setup, [8], setup.folder / "untrimmed", "untrimmed crossings on the short netlist",
                                        taps=True)[8]
+    if taps is None:
+        raise SpiceError("the untrimmed sweep wrote no tap levels")
     found = {f"tap_p{k}": taps[k] for k in range(PREAMPS)}
     found |= {f"untrimmed_crossing_p{k}": crossings[k] for k in range(PREAMPS)}
 
