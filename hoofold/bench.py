@@ -318,15 +318,17 @@ def sweep_saves(taps=False):
     return ".save " + " ".join(saves) + "\n"
 
 
-def sweep_crossings(path):
-    """Crossings of P0 to P7 at the input in mV, the lag between the two passes of each, and the
-    tap pair levels in mV at the start of the sweep where the file has them."""
+def sweep_crossings(path, taps=False):
+    """Crossings of P0 to P7 at the input in mV, the lag between the two passes of each, and,
+    with taps, the tap pair levels in mV at the start of the sweep."""
     try:
         table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise SpiceError(f"cannot read the sweep {path}: {error}") from None
-    if table.shape[1] not in (10, 26) or table.shape[0] < 100:
-        raise SpiceError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, not a whole sweep")
+    signals = 1 + 4 + (PREAMPS if taps else 0)
+    if table.shape[1] != 2 * signals or table.shape[0] < 100:
+        raise SpiceError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, "
+                         f"not a whole sweep of {signals} signals")
     time, values = table[:, 0], table[:, 1::2]
     vin = values[:, 0]
     legs = sweep_legs()
@@ -342,11 +344,11 @@ def sweep_crossings(path):
                 raise SpiceError(f"P{k} in {path}: {error}") from None
         crossings.append(sum(passes) / 2)
         lags.append(abs(passes[1] - passes[0]) / 2)
-    taps = None
-    if values.shape[1] == 13:
+    levels = None
+    if taps:
         at = int(np.searchsorted(time, SWEEP_START))
-        taps = [1e3 * values[at, 5 + k] for k in range(PREAMPS)]
-    return crossings, lags, taps
+        levels = [1e3 * values[at, 5 + k] for k in range(PREAMPS)]
+    return crossings, lags, levels
 
 
 def run_sweeps(setup, codes, folder, title, taps=False):
@@ -357,7 +359,7 @@ def run_sweeps(setup, codes, folder, title, taps=False):
         control += sweep_control(setup, code, f"sweep_c{code}", taps)
     deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
     spice.run(deck, folder, "sweeps", minutes=30)
-    return {code: sweep_crossings(Path(folder) / f"sweep_c{code}.txt") for code in codes}
+    return {code: sweep_crossings(Path(folder) / f"sweep_c{code}.txt", taps) for code in codes}
 
 
 def bisection_loop(setup, k, steps):
@@ -410,8 +412,6 @@ def residual(setup):
         " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
     crossings, lags, taps = run_sweeps(setup, [8], setup.folder / "untrimmed", "untrimmed crossings on the short netlist",
                                        taps=True)[8]
-    if taps is None:
-        raise SpiceError("the untrimmed sweep wrote no tap levels")
     found = {f"tap_p{k}": taps[k] for k in range(PREAMPS)}
     found |= {f"untrimmed_crossing_p{k}": crossings[k] for k in range(PREAMPS)}
 
