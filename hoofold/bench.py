@@ -76,7 +76,7 @@ class Setup:
         return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={RSHUNT}\n{body}\n.end\n"
 
 
-def stimulus(setup, top, ramp=None, clock="run"):
+def stimulus(setup, top, source=None, clock="run"):
     """Supplies, references, bias, clock and input around the device under test. The clock
     runs, or with clock="track" it stops in track after the first nanosecond."""
     vdd = setup.vdd
@@ -104,7 +104,7 @@ def stimulus(setup, top, ramp=None, clock="run"):
         "",
         "* input: 100 ohm differential source around 0.85 V; vdiff sets half the difference",
         f"vcm cm 0 {CM}",
-        f"vdiff inp_source cm {'dc 0' if ramp is None else ramp}",
+        f"vdiff inp_source cm {'dc 0' if source is None else source}",
         "einn inn_source cm inp_source cm -1",
         "rinp inp_source INP 50",
         "rinn inn_source INN 50",
