@@ -19,7 +19,8 @@ DC sweeps of the residual and trim_range benches by a slow transient sweep.
 
 ## Fix
 
-front_static.sp now sweeps in a transient as the converter benches do. The clock is high
+front_static.sp now sweeps in a transient as the converter benches do (schematic cells with
+the extracted trim_preamp, no mismatch, every code at 8). The clock is high
 for the operating point and the first nanosecond, then stays in track, and half the
 input difference sweeps up from −198 mV to +198 mV in 396 ns, then down again after an
 `alter` of the source. Each crossing is the mean of the two passes, which cancels a lag
