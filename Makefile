@@ -82,7 +82,7 @@ static: $(patsubst %,build/blocks/front_static@%.txt,tt slow cold fast)
 # Benches behind the design review table, outside CI
 REVIEW_RUNS := chain_linearity@tt chain_linearity@slow chain_linearity@cold chain_linearity@fast \
   chain_step@slow track_hold_tau@slow track_hold_tau@cold track_hold_hd3@tt track_hold_hd3@slow \
-  preamp1_tail@cold folder_cm@slow folder_cm@cold
+  preamp1_tail@cold folder_cm@slow folder_cm@cold ring_strobe_kick@slow ring_strobe_kick@cold
 
 review: $(patsubst %,build/blocks/%.txt,$(REVIEW_RUNS))
 
