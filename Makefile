@@ -60,10 +60,15 @@ signoff: setup netlist layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # What CI runs: every configuration whole. signoff's verdicts decide, and the open items
-# are printed after them.
+# are printed after them. The drawn cell's run takes about a minute and runs alongside the
+# converter's, and its log is printed once both have ended.
 test: setup netlist layout
 	$(VPYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	status=0; \
+	  signoff run signoff/trim_preamp.toml > build/trim_preamp.signoff.log 2>&1 & drawn=$$!; \
+	  echo "== signoff run signoff/hoofold.toml"; signoff run signoff/hoofold.toml || status=1; \
+	  wait $$drawn || status=1; \
+	  echo "== signoff run signoff/trim_preamp.toml"; cat build/trim_preamp.signoff.log; \
 	  echo; echo "Open items (signoff/pending):"; grep -v '^\s*#' signoff/pending | grep -v '^\s*$$'; \
 	  exit $$status
 

@@ -544,30 +544,39 @@ def ramp(setup):
 
 # power
 
-POWER_CYCLES, POWER_SETTLE_CYCLES, POWER_BIN, POWER_RECORD = 60, 20, 31, 64
+POWER_SETTLE_CYCLES, POWER_WINDOW_CYCLES, POWER_PARTS, POWER_BIN, POWER_RECORD = 12, 20, 2, 31, 64
 
 
-def power(setup):
+def power_part(setup, part):
+    """Supply currents over one window of the sine. Part p starts its sine where the window of
+    part p - 1 ended, so the parts together cover POWER_PARTS windows of one continuous record."""
     frequency = POWER_BIN / (POWER_RECORD * PERIOD)
-    sine = f"sin(0 0.2 {frequency:.6e} 0)"
+    phase = 360 * frequency * part * POWER_WINDOW_CYCLES * PERIOD % 360
+    sine = f"sin(0 0.2 {frequency:.6e} 0 0 {phase:.4f})"
     body = stimulus(setup, "hoofold_core", sine) + "\n.save i(vdda) i(vddd)\n"
-    start, stop = FIRST_EDGE + POWER_SETTLE_CYCLES * PERIOD, FIRST_EDGE + POWER_CYCLES * PERIOD
+    start = FIRST_EDGE + POWER_SETTLE_CYCLES * PERIOD
+    stop = start + POWER_WINDOW_CYCLES * PERIOD
     control = ["set noaskquit"]
     for k in range(PREAMPS):
         control += fixed_code_alters(k, 8, setup.vdd)
     control += [tran(stop),
                 f"meas tran analog_current avg i(vdda) from={start:.4e} to={stop:.4e}",
                 f"meas tran digital_current avg i(vddd) from={start:.4e} to={stop:.4e}",
-                f"let supply_power = -1000*{setup.vdd}*(analog_current + digital_current)",
-                f"let analog_power = -1000*{setup.vdd}*analog_current",
-                "echo supply_mw = $&supply_power", "echo analog_mw = $&analog_power"]
-    deck = setup.deck("power at 250 MS/s, near-Nyquist sine", body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    text = spice.run(deck, setup.folder / "power", "power", minutes=40)
-    found = spice.figures(text)
-    if "supply_mw" not in found:
-        raise SpiceError("the power run printed no supply power")
-    return {"supply_mw": found["supply_mw"], "analog_mw": found["analog_mw"],
-            "digital_mw": found["supply_mw"] - found["analog_mw"]}
+                "echo analog_amps = $&analog_current", "echo digital_amps = $&digital_current"]
+    deck = setup.deck(f"power at 250 MS/s, near-Nyquist sine, window {part}", body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    found = spice.figures(spice.run(deck, setup.folder / f"power{part}", "power", minutes=40))
+    if "analog_amps" not in found or "digital_amps" not in found:
+        raise SpiceError(f"power window {part} printed no supply current")
+    return found["analog_amps"], found["digital_amps"]
+
+
+def power(setup):
+    """Supply power after the settling cycles, averaged over the windows, which run side by side."""
+    with ThreadPoolExecutor(POWER_PARTS) as pool:
+        currents = list(pool.map(lambda part: power_part(setup, part), range(POWER_PARTS)))
+    analog = -1000 * setup.vdd * np.mean([current[0] for current in currents])
+    digital = -1000 * setup.vdd * np.mean([current[1] for current in currents])
+    return {"supply_mw": analog + digital, "analog_mw": analog, "digital_mw": digital}
 
 
 BENCHES = {"residual": residual, "trim_range": trim_range, "ramp": ramp, "power": power}

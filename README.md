@@ -87,7 +87,7 @@ bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
 | ramp | trim search on the short netlist, then a 250 MS/s ramp of 4.5 samples per LSB on the whole core, 2 LSB over range at each end, in four parts side by side | `min_code_hits`, the trim codes |
 | residual | short netlist: static crossings at code 8, the trim search, then a bisection of each trimmed crossing at the converter's input | `max_error_mv` (input-referred), `max_held_error_mv`, `untrimmed_rms_mv` |
 | trim_range | short netlist, static crossing of every P*k* at codes 0, 7, 8 and 15 | `range_mv`, the smaller side of the smallest preamp from the midpoint of codes 7 and 8 |
-| power | whole core, near-Nyquist full-scale sine, supply power after 20 cycles | `supply_mw` |
+| power | whole core, near-Nyquist full-scale sine in two runs side by side, each settling 12 cycles and averaging the supplies over the next 20, the second with the sine where the first's window ended | `supply_mw` |
 | trim_cell (`signoff/trim_preamp.toml`) | the extracted trim_preamp between a preamp1 and a folder input, DC crossings at codes 0, 7, 8 and 15 and settling at 250 MS/s | `range_mv`, `step_mv`, the settling errors |
 
 The short netlist (`hoofold_chain`) keeps the four comparators at m = 0, which
