@@ -1,0 +1,45 @@
+# Layout: trim_preamp tail drawn wide at the same total width
+
+## Seen
+
+The tail of trim_preamp was first redrawn as four devices of 23 µm / 2 µm, the 92 µm of the
+23 units it replaced. DRC and LVS passed, but the tail carried 192 µA at tt instead of 117 µA,
+and the outputs sat at 0.913 V instead of 1.025 V (operating point of the bias cell and one
+extracted trim_preamp, inputs at 0.95 V, DAC off). The range of the `trim_cell` bench
+fell by about a fifth at every corner:
+
+| corner | 23 units of 4 µm (mV) | 4 devices of 23 µm (mV) |
+|---|---|---|
+| tt | 24.20 | 18.44 |
+| slow | 33.08 | 28.70 |
+| cold | 19.24 | 15.26 |
+| fast | 22.82 | 17.37 |
+
+The cold figure was 0.26 mV above the 15 mV of `trim_range_drawn`.
+
+## Cause
+
+chain-tail-fingers.md describes the same effect in the folder tails. VBN comes from a diode of 4 µm units in the
+bias cell, and in the kit's PSP model a wide finger carries more current per µm than a 4 µm
+one at the same gate voltage. The tail sits near threshold (VBN is 0.30 to 0.38 V over the
+corners), so the difference is large. A mirror keeps its ratio only when every finger has the
+unit's width, and equal total width is not enough.
+
+## Fix
+
+We kept four devices and set their width from the current instead of the area. An operating
+point of the bias cell at its own VBN, with 23 units of 4 µm and with four devices of width W
+at a drain of 0.4 V, gives the current of the four devices relative to the 23 units:
+
+| W (µm) | tt | slow | cold | fast |
+|---|---|---|---|---|
+| 15.0 | 0.963 | 0.928 | 1.019 | 0.969 |
+| 15.5 | 1.006 | 0.968 | 1.065 | 1.012 |
+| 16.0 | 1.048 | 1.008 | 1.111 | 1.055 |
+| 23.0 | 1.685 | 1.602 | 1.805 | 1.703 |
+
+The tail is now four devices of 15.5 µm / 2 µm (62 µm in all), which gives the same current
+at tt and fast. The ratio is no longer fixed by geometry, so it moves with the corner, from
+3% low at slow to 6.5% high at cold. The schematic's M3 is w=15.5u m=4 to match, so the
+schematic benches see the same devices. If the bias diode is ever drawn as wide fingers too,
+the tail can go back to a plain multiple of it.
