@@ -103,8 +103,7 @@ set a few percent differently at each corner.
 The same bench on the schematic (`signoff sim --schematic`) gives a range of 23.81, 33.16, 18.26
 and 22.48 mV, a step of 2.77, 3.82, 2.06 and 2.66 mV, and 0.36, 0.22, 0.37 and 0.18 mV after the
 input step (tt, slow, cold, fast). The layout moves the range by about 1% and adds about 0.2 to
-0.3 mV of settling error after a full-scale step, mostly from the wiring on the tail and the
-outputs.
+0.3 mV of settling error after a full-scale step.
 
 These ranges are larger than those of the `trim_range` bench (21.2 mV at tt, 29.4 at slow and
 17.8 at cold), because that bench finds the crossing on the ring, where the neighbouring
