@@ -6,7 +6,7 @@ The tail of trim_preamp was first redrawn as four devices of 23 µm / 2 µm, the
 23 units it replaced. DRC and LVS passed, but the tail carried 192 µA at tt instead of 117 µA,
 and the outputs sat at 0.913 V instead of 1.025 V (operating point of the bias cell and one
 extracted trim_preamp, inputs at 0.95 V, DAC off). The range of the `trim_cell` bench
-fell by about a fifth at every corner:
+fell by 13 to 24%:
 
 | corner | 23 units of 4 µm (mV) | 4 devices of 23 µm (mV) |
 |---|---|---|
@@ -19,8 +19,8 @@ The cold figure was 0.26 mV above the 15 mV of `trim_range_drawn`.
 
 ## Cause
 
-chain-tail-fingers.md describes the same effect in the folder tails. VBN comes from a diode of 4 µm units in the
-bias cell, and in the kit's PSP model a wide finger carries more current per µm than a 4 µm
+The folder tails met the same effect earlier (chain-tail-fingers.md). VBN comes from a diode
+of 4 µm units in the bias cell, and in the kit's PSP model a wide finger carries more current per µm than a 4 µm
 one at the same gate voltage. The tail sits near threshold (VBN is 0.30 to 0.38 V over the
 corners), so the difference is large. A mirror keeps its ratio only when every finger has the
 unit's width, and equal total width is not enough.
@@ -38,8 +38,8 @@ at a drain of 0.4 V, gives the current of the four devices relative to the 23 un
 | 16.0 | 1.048 | 1.008 | 1.111 | 1.055 |
 | 23.0 | 1.685 | 1.602 | 1.805 | 1.703 |
 
-The tail is now four devices of 15.5 µm / 2 µm (62 µm in all), which gives the same current
-at tt and fast. The ratio is no longer fixed by geometry, so it moves with the corner, from
+The tail is now four devices of 15.5 µm / 2 µm (62 µm in all), within about 1% of the 23
+units at tt and fast. The ratio is no longer fixed by geometry, so it moves with the corner, from
 3% low at slow to 6.5% high at cold. The schematic's M3 is w=15.5u m=4 to match, so the
 schematic benches see the same devices. If the bias diode is ever drawn as wide fingers too,
 the tail can go back to a plain multiple of it.

@@ -32,7 +32,7 @@ The tail was first drawn as 23 units of 4 µm / 2 µm, copies of the units of th
 bias cell. Every unit came out of the extraction as its own PSP instance, and with ten cells in
 the core they made up a good part of every converter bench's CPU time. It is now four devices
 of 15.5 µm / 2 µm with a dummy of the same size at each end, and the extraction holds 49
-devices instead of 68. A 13-cycle probe of the whole converter (the `cycles.sp` deck of the
+devices instead of 68 (45 MOS instead of 64, and the four rppd). A 13-cycle probe of the whole converter (the `cycles.sp` deck of the
 cost study) took 120 and 124 s of CPU with the old extraction and 109 and 106 s with the new
 one, run side by side in pairs on the same machine, with the same transient steps to within
 0.6% (5,735 iterations and 1,264 timepoints against 5,767 and 1,265).
