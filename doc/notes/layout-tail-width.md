@@ -41,5 +41,17 @@ at a drain of 0.4 V, gives the current of the four devices relative to the 23 un
 The tail is now four devices of 15.5 µm / 2 µm (62 µm in all), within about 1% of the 23
 units at tt and fast. The ratio is no longer fixed by geometry, so it moves with the corner, from
 3% low at slow to 6.5% high at cold. The schematic's M3 is w=15.5u m=4 to match, so the
-schematic benches see the same devices. If the bias diode is ever drawn as wide fingers too,
+schematic benches see the same devices.
+
+The spread shows in the whole chain. `python3 -m hoofold.bench trim_range` on the extraction
+gives:
+
+| corner | range, 23 units (mV) | range, 4 × 15.5 µm (mV) | steps, 23 units (mV) | steps, 4 × 15.5 µm (mV) |
+|---|---|---|---|---|
+| tt | 21.19 | 21.18 | 2.54 to 2.83 | 2.54 to 2.81 |
+| slow | 28.81 | 29.37 | 3.40 to 3.79 | 3.48 to 3.93 |
+| cold | 18.11 | 17.77 | 2.06 to 2.17 | 2.01 to 2.09 |
+
+Both step limits were already missed before the change (at least 2.1 mV at cold, at most
+3.4 mV at slow), and the wide tail moves each of them about 3% further out. If the bias diode is ever drawn as wide fingers too,
 the tail can go back to a plain multiple of it.
