@@ -53,5 +53,7 @@ gives:
 | cold | 18.11 | 17.77 | 2.06 to 2.17 | 2.01 to 2.09 |
 
 Both step limits were already missed before the change (at least 2.1 mV at cold, at most
-3.4 mV at slow), and the wide tail moves them 2% (cold) and 4% (slow) further out. If the bias diode is ever drawn as wide fingers too,
-the tail can go back to a plain multiple of it.
+3.4 mV at slow), and the wide tail moves them 2% (cold) and 4% (slow) further out.
+
+If the bias diode is ever drawn as wide fingers too, the tail can go back to a plain multiple
+of it.
