@@ -83,18 +83,19 @@ layout-trim_preamp.md:
 | cold | 19.24 | 20.18 | 2.17 | 2.28 |
 | fast | 22.82 | 22.15 | 2.70 | 2.62 |
 
-`python3 -m hoofold.bench trim_range` on the extraction, in `build/bench/trim_range-C` of this
-branch, against main:
+`python3 -m hoofold.bench trim_range --corner C` on the extraction, in
+`build/bench/trim_range-C` of this branch, against main. The main figures at tt, slow and cold
+are those of its own notes, and we ran fast on main at 5c558be the same way:
 
 | corner | range, main (mV) | range, VBT (mV) | steps, main (mV) | steps, VBT (mV) |
 |---|---|---|---|---|
 | tt | 21.19 | 21.33 | 2.54 to 2.83 | 2.56 to 2.85 |
 | slow | 28.81 | 28.74 | 3.40 to 3.79 | 3.45 to 3.90 |
 | cold | 18.12 | 18.93 | 2.06 to 2.17 | 2.17 to 2.31 |
-| fast | 20.39 | 20.05 | FAST_MAIN | 2.43 to 2.63 |
+| fast | 20.39 | 20.05 | 2.48 to 2.72 | 2.43 to 2.63 |
 
-Every range stays above the 15 mV of the limits. The steps move with the tail, by under 1% at
-tt, 1.5% to 3% at slow and 5% to 6.5% at cold, all upwards. Cold now meets its floor of 2.1 mV,
+Every range stays above the 15 mV of the limits. The steps move against the tail current, up by
+under 1% at tt, 1.5% to 3% at slow and 5% to 6.5% at cold, and down by 2% to 3.5% at fast. Cold now meets its floor of 2.1 mV,
 and slow, which already missed its ceiling of 3.4 mV, misses it by a little more.
 
 ## Cost
