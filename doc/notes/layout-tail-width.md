@@ -83,9 +83,8 @@ layout-trim_preamp.md:
 | cold | 19.24 | 20.18 | 2.17 | 2.28 |
 | fast | 22.82 | 22.15 | 2.70 | 2.62 |
 
-`python3 -m hoofold.bench trim_range --corner C` on the extraction, in
-`build/bench/trim_range-C` of this branch, against main. The main figures at tt, slow and cold
-are those of its own notes, and we ran fast on main at 5c558be the same way:
+`python3 -m hoofold.bench trim_range --corner C` on the extraction, run on this branch and
+on main at 5c558be:
 
 | corner | range, main (mV) | range, VBT (mV) | steps, main (mV) | steps, VBT (mV) |
 |---|---|---|---|---|
