@@ -51,10 +51,10 @@ C {devices/lab_pin.sym} 980 490 0 1 {name=l24 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 940 460 0 0 {name=l25 sig_type=std_logic lab=mirror_gate}
 C {devices/lab_pin.sym} 980 430 0 1 {name=l26 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 980 460 0 1 {name=l27 sig_type=std_logic lab=VDDA}
-T {VBT branch, 28 uA: w sets the trim_preamp tail, 116 uA at tt} 900 520 0 0 0.15 0.15 {}
+T {VBT branch, 28 uA, w sets the tail current (116 uA at tt)} 900 520 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 460 0 0 {name=M7 l=2u w=23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 430 0 1 {name=l28 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1260 460 0 0 {name=l29 sig_type=std_logic lab=VBT}
 C {devices/lab_pin.sym} 1300 490 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 460 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {VBT diode, one finger of the trim_preamp tail (tail = 4 of it)} 1220 520 0 0 0.15 0.15 {}
+T {VBT diode, one finger of the trim_preamp tail, which has four} 1220 520 0 0 0.15 0.15 {}

@@ -33,7 +33,7 @@ C {devices/lab_pin.sym} 660 210 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l9 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 660 270 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 240 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {tail 4 fingers of the VBT diode, 115 uA} 580 300 0 0 0.15 0.15 {}
+T {tail, four fingers of the VBT diode, 116 uA at tt} 580 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 960 240 0 0 {name=R1 w=1u l=11.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 210 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 960 270 0 1 {name=l13 sig_type=std_logic lab=OUTP}
