@@ -34,8 +34,7 @@ devices M1 to M5 that make them are as they were:
 Each trim_preamp tail is four fingers of M7's size, so it carries four times M7's current.
 The width of M6 sets the current, and 10.3 µm gives 115.9 µA at tt. The area-equal 23 µm keeps
 the 92 µm of the old units and their current per µm. The wide fingers need less gate voltage
-for it (VBT is 0.27 to 0.33 V over the corners, VBN 0.30 to 0.38 V), so the tail has a little
-more headroom than before. The cell's VBN pin is unchanged and is wired to VBT in `spice/hoofold_core.spice`
+for it (VBT is 0.27 to 0.33 V over the corners, VBN 0.30 to 0.38 V). The cell's VBN pin is unchanged and is wired to VBT in `spice/hoofold_core.spice`
 (both `hoofold_core` and `hoofold_chain`), in `benches/trim_cell.sp` and in the block benches.
 Preamp1, preamp1_edge and the folders stay on VBN.
 
