@@ -352,14 +352,17 @@ def sweep_crossings(path, taps=False):
 
 
 def run_sweeps(setup, codes, folder, title, taps=False):
-    """Quasi-static sweeps of the short netlist at each of codes, in one deck."""
+    """Quasi-static sweeps of the short netlist, one deck for each code, side by side."""
     body = stimulus(setup, "hoofold_chain", sweep_source(), clock="track") + "\n" + sweep_saves(taps)
-    control = ["set noaskquit"]
-    for code in codes:
-        control += sweep_control(setup, code, f"sweep_c{code}", taps)
-    deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    spice.run(deck, folder, "sweeps", minutes=30)
-    return {code: sweep_crossings(Path(folder) / f"sweep_c{code}.txt", taps) for code in codes}
+
+    def sweep(code):
+        control = ["set noaskquit"] + sweep_control(setup, code, f"sweep_c{code}", taps)
+        deck = setup.deck(f"{title}, code {code}", body + "\n.control\n" + "\n".join(control) + "\n.endc")
+        spice.run(deck, Path(folder) / f"c{code}", "sweeps", minutes=30)
+        return sweep_crossings(Path(folder) / f"c{code}" / f"sweep_c{code}.txt", taps)
+
+    with ThreadPoolExecutor(len(codes)) as pool:
+        return dict(zip(codes, pool.map(sweep, codes)))
 
 
 def bisection_loop(setup, k, steps):
