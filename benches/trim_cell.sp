@@ -39,13 +39,13 @@ rd3 d3_s d3 1k
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ibias vdda ibias 50u
-xbias ibias vbn vbd vbt vdda 0 bias
+xbias ibias vbn vbd vdda 0 bias
 
 * P1, the cell under test, and P5
 xa_p1 hp hn ta2 tb2 a_p1_p a_p1_n vbn vdda 0 preamp1
-xdut a_p1_p a_p1_n b_p1_p b_p1_n d0 d1 d2 d3 vbt vbd vdda vddd 0 trim_preamp
+xdut a_p1_p a_p1_n b_p1_p b_p1_n d0 d1 d2 d3 vbn vbd vdda vddd 0 trim_preamp
 xa_p5 hp hn ta6 tb6 a_p5_p a_p5_n vbn vdda 0 preamp1
-xb_p5 a_p5_p a_p5_n b_p5_p b_p5_n 0 0 0 vddd vbt vbd vdda vddd 0 trim_preamp
+xb_p5 a_p5_p a_p5_n b_p5_p b_p5_n 0 0 0 vddd vbn vbd vdda vddd 0 trim_preamp
 
 * route to the folder, as in the core
 xwire_p b_p1_p 0 cparasitic C=20f

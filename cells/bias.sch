@@ -7,7 +7,6 @@ E {}
 C {devices/ipin.sym} -200 0 0 0 {name=p0 lab=IBIAS}
 C {devices/opin.sym} -200 20 0 0 {name=p1 lab=VBN}
 C {devices/opin.sym} -200 40 0 0 {name=p2 lab=VBD}
-C {devices/opin.sym} -200 50 0 0 {name=p5 lab=VBT}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=VDDA}
 C {devices/iopin.sym} -200 80 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 240 0 0 {name=M1 l=2u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
@@ -46,15 +45,3 @@ C {devices/lab_pin.sym} -20 460 0 0 {name=l21 sig_type=std_logic lab=VBD}
 C {devices/lab_pin.sym} 20 490 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 460 0 1 {name=l23 sig_type=std_logic lab=VSS}
 T {DAC reference, 9 units: Iu 1.28 uA at tt} -60 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 460 0 0 {name=M6 l=1u w=10.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 980 490 0 1 {name=l24 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 940 460 0 0 {name=l25 sig_type=std_logic lab=mirror_gate}
-C {devices/lab_pin.sym} 980 430 0 1 {name=l26 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 980 460 0 1 {name=l27 sig_type=std_logic lab=VDDA}
-T {VBT branch, 28 uA, w sets the tail current (116 uA at tt)} 900 520 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 460 0 0 {name=M7 l=2u w=23u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1300 430 0 1 {name=l28 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1260 460 0 0 {name=l29 sig_type=std_logic lab=VBT}
-C {devices/lab_pin.sym} 1300 490 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1300 460 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {VBT diode, one finger of the trim_preamp tail, which has four} 1220 520 0 0 0.15 0.15 {}

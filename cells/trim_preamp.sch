@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 340 210 0 1 {name=l4 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 300 240 0 0 {name=l5 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 340 270 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 340 240 0 1 {name=l7 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=M3 l=2u w=23u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 240 0 0 {name=M3 l=2u w=4u ng=1 m=23 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 210 0 1 {name=l8 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l9 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 660 270 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 240 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {tail, four fingers of the VBT diode, 116 uA at tt} 580 300 0 0 0.15 0.15 {}
+T {tail 23 units, 115 uA} 580 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 960 240 0 0 {name=R1 w=1u l=11.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 960 210 0 1 {name=l12 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 960 270 0 1 {name=l13 sig_type=std_logic lab=OUTP}

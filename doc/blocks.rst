@@ -31,7 +31,7 @@ cell           ports, in order
 ref_ladder     REFT REFB TA0 … TA9 TB0 … TB9 TC VSS
 track_hold     INP INN TA1 … TA8 TB1 … TB8 CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2 TRK TRKB HP HN VDDA VDDD VSS
 clock_gen      CLK TRK TRKB STB VDDD VSS
-bias           IBIAS VBN VBD VBT VDDA VSS
+bias           IBIAS VBN VBD VDDA VSS
 preamp1        INP INN REFA REFB OUTP OUTN VBN VDDA VSS
 preamp1_edge   INP INN REFA REFB OUTP OUTN VBN VDDA VSS (E0 and E1)
 trim_preamp    INP INN OUTP OUTN D0 D1 D2 D3 VBN VBD VDDA VDDD VSS
@@ -53,7 +53,6 @@ HP, HN     hold nodes, into the 11 preamp1 inputs
 CAL_EN     high: the calibration path samples tap pair k + 1 where k = CAL_SEL (P\ *k*)
 VBN        gate line of the NMOS tail mirrors, from bias
 VBD        gate line of the DAC unit current sources, from bias
-VBT        gate line of the trim_preamp tails (their VBN pin), from bias
 D3 … D0    trim code c of one trim_preamp; the DAC output difference is (2c − 15)·Iu,
            and a higher code moves the input-referred crossing up
 OUTP/OUTN  preamp1, trim_preamp, folder: OUTP − OUTN rises with INP − INN (folder: with pairs A

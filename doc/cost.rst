@@ -71,8 +71,8 @@ Each figure is the CPU time of 12 clock cycles after the operating point, at tt,
      - 83 s for the run
 
 The extraction draws every tail, DAC unit and dummy of a trim_preamp as a device of its
-own (64 MOS against 25 in the schematic when this was measured, 45 since the tail was
-redrawn), so the ten cells added about 27% to a cycle of the whole core. The first landing measured 9.7 s a cycle of the whole core at 147 points
+own (64 MOS against 25 in the schematic), so the ten cells add about 27% to a cycle of
+the whole core. The first landing measured 9.7 s a cycle of the whole core at 147 points
 with its settings.
 
 Cost of the converter benches
@@ -142,6 +142,5 @@ Three things set the total. The four ramps and the 20 residual seeds are 90% of 
 CPU. Each ramp runs four ngspice processes while signoff counts it as one job, so the
 first half hour ran 20 processes on 8 cores. And the power run started last, so the
 run ended with one or two jobs on an idle machine for about 12 minutes. Drawing
-trim_preamp's tail as four wide devices on a bias line of its own cuts a 12-cycle probe
-of the core by about 9.5% (``doc/notes/layout-tail-width.md``), and came after these
-figures.
+trim_preamp's tail as four wide devices cut a cycle of the core by about 11.5% in a
+probe (``doc/notes/layout-tail-width.md``), and is not in this cut.

@@ -73,7 +73,7 @@ proc device {name type params} {
 
 set mos {guard 0 topc 1 botc 0 viasrc 0 viadrn 0 viagate 0 nf 1}
 device pair_unit sg13_lv_nmos [dict merge $mos {w 2 l 0.9}]
-device tail_unit sg13_lv_nmos [dict merge $mos {w 23 l 2}]
+device tail_unit sg13_lv_nmos [dict merge $mos {w 4 l 2}]
 device dac_unit sg13_lv_nmos [dict merge $mos {w 1 l 4}]
 device switch_unit sg13_lv_nmos [dict merge $mos {w 0.5 l 0.13}]
 device load_unit rppd {w 1 l 11.34 bar 0 guard 0 vias 0}
@@ -175,19 +175,17 @@ proc substrate_strip {y x1 x2} {
 
 set vss_x 46.0
 
-# Tail: four devices of 23/2 um, two each side of the pair's axis, and a dummy at
-# each end. Four wide devices simulate far faster than 23 units of 4 um. Each is a
-# copy of the VBT diode in bias, so keep tail_w equal to that diode's width.
-set tail_w 23.0
+# Tail: 23 units around the pair's axis, a dummy at each end
+set tail_w 4.0
 set tail_l 2.0
 set tail_pitch 3.3
 set tail_y 0.0
 set top [expr {$tail_y - $tail_w / 2 - 0.275 - 0.5}]
 channel tail_low {tail VSS} $top
 channel tail_gate {VBN} [expr {$tail_y + $tail_w / 2 + 0.205 + 0.45}]
-foreach i {-2.5 -1.5 -0.5 0.5 1.5 2.5} {
+for {set i -12} {$i <= 12} {incr i} {
     set x [expr {$i * $tail_pitch}]
-    if {abs($i) > 2} {
+    if {abs($i) == 12} {
         unit tail_unit $tail_w $tail_l $x $tail_y tail_low tail_gate VSS VSS VSS
     } else {
         unit tail_unit $tail_w $tail_l $x $tail_y tail_low tail_gate tail VSS VBN

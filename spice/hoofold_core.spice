@@ -15,7 +15,7 @@
 * references and bias
 xladder REFT REFB TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TC
 + VSS ref_ladder
-xbias IBIAS VBN VBD VBT VDDA VSS bias
+xbias IBIAS VBN VBD VDDA VSS bias
 
 * clock and track-and-hold
 xclock CLK TRK TRKB STB VDDD VSS clock_gen
@@ -41,16 +41,16 @@ xpre1_e1 HP HN TA9 TB9 AE1P AE1N VBN VDDA VSS preamp1_edge
 xpre1_coarse HP HN TC TC ACP ACN VBN VDDA VSS preamp1
 
 * trimmed second preamps, E0 and E1 at code 8
-xtrim_e0 AE0P AE0N BE0P BE0N VSS VSS VSS VDDD VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p0 AP0P AP0N BP0P BP0N TRIM0 TRIM1 TRIM2 TRIM3 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p1 AP1P AP1N BP1P BP1N TRIM4 TRIM5 TRIM6 TRIM7 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p2 AP2P AP2N BP2P BP2N TRIM8 TRIM9 TRIM10 TRIM11 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p3 AP3P AP3N BP3P BP3N TRIM12 TRIM13 TRIM14 TRIM15 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p4 AP4P AP4N BP4P BP4N TRIM16 TRIM17 TRIM18 TRIM19 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p5 AP5P AP5N BP5P BP5N TRIM20 TRIM21 TRIM22 TRIM23 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p6 AP6P AP6N BP6P BP6N TRIM24 TRIM25 TRIM26 TRIM27 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_p7 AP7P AP7N BP7P BP7N TRIM28 TRIM29 TRIM30 TRIM31 VBT VBD VDDA VDDD VSS trim_preamp
-xtrim_e1 AE1P AE1N BE1P BE1N VSS VSS VSS VDDD VBT VBD VDDA VDDD VSS trim_preamp
+xtrim_e0 AE0P AE0N BE0P BE0N VSS VSS VSS VDDD VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p0 AP0P AP0N BP0P BP0N TRIM0 TRIM1 TRIM2 TRIM3 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p1 AP1P AP1N BP1P BP1N TRIM4 TRIM5 TRIM6 TRIM7 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p2 AP2P AP2N BP2P BP2N TRIM8 TRIM9 TRIM10 TRIM11 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p3 AP3P AP3N BP3P BP3N TRIM12 TRIM13 TRIM14 TRIM15 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p4 AP4P AP4N BP4P BP4N TRIM16 TRIM17 TRIM18 TRIM19 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p5 AP5P AP5N BP5P BP5N TRIM20 TRIM21 TRIM22 TRIM23 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p6 AP6P AP6N BP6P BP6N TRIM24 TRIM25 TRIM26 TRIM27 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_p7 AP7P AP7N BP7P BP7N TRIM28 TRIM29 TRIM30 TRIM31 VBN VBD VDDA VDDD VSS trim_preamp
+xtrim_e1 AE1P AE1N BE1P BE1N VSS VSS VSS VDDD VBN VBD VDDA VDDD VSS trim_preamp
 
 * route from each trimmed preamp to its folder, 20 fF a side
 xwire_be0p BE0P VSS cparasitic c=20f

@@ -69,29 +69,29 @@ vtp vdda_tp vdda 0
 vfo vdda_fo vdda 0
 vbi vdda_bi vdda 0
 ibias vdda ibias 50u
-xbias ibias vbn vbd vbt vdda_bi 0 bias
+xbias ibias vbn vbd vdda_bi 0 bias
 
 * first and trimmed preamps; Pk on tap pair k+1, E0 and E1 on 0 and 9
 xa_p0 hp hn ta1 tb1 a_p0_p a_p0_n vbn vdda_p1 0 preamp1
-xb_p0 a_p0_p a_p0_n b_p0_p b_p0_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p0 a_p0_p a_p0_n b_p0_p b_p0_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p1 hp hn ta2 tb2 a_p1_p a_p1_n vbn vdda_p1 0 preamp1
-xb_p1 a_p1_p a_p1_n b_p1_p b_p1_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p1 a_p1_p a_p1_n b_p1_p b_p1_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p2 hp hn ta3 tb3 a_p2_p a_p2_n vbn vdda_p1 0 preamp1
-xb_p2 a_p2_p a_p2_n b_p2_p b_p2_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p2 a_p2_p a_p2_n b_p2_p b_p2_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p3 hp hn ta4 tb4 a_p3_p a_p3_n vbn vdda_p1 0 preamp1
-xb_p3 a_p3_p a_p3_n b_p3_p b_p3_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p3 a_p3_p a_p3_n b_p3_p b_p3_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p4 hp hn ta5 tb5 a_p4_p a_p4_n vbn vdda_p1 0 preamp1
-xb_p4 a_p4_p a_p4_n b_p4_p b_p4_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p4 a_p4_p a_p4_n b_p4_p b_p4_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p5 hp hn ta6 tb6 a_p5_p a_p5_n vbn vdda_p1 0 preamp1
-xb_p5 a_p5_p a_p5_n b_p5_p b_p5_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p5 a_p5_p a_p5_n b_p5_p b_p5_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p6 hp hn ta7 tb7 a_p6_p a_p6_n vbn vdda_p1 0 preamp1
-xb_p6 a_p6_p a_p6_n b_p6_p b_p6_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p6 a_p6_p a_p6_n b_p6_p b_p6_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_p7 hp hn ta8 tb8 a_p7_p a_p7_n vbn vdda_p1 0 preamp1
-xb_p7 a_p7_p a_p7_n b_p7_p b_p7_n d0 d1 d2 d3 vbt vbd vdda_tp vddd 0 trim_preamp
+xb_p7 a_p7_p a_p7_n b_p7_p b_p7_n d0 d1 d2 d3 vbn vbd vdda_tp vddd 0 trim_preamp
 xa_e0 hp hn ta0 tb0 a_e0_p a_e0_n vbn vdda_p1 0 preamp1_edge
-xb_e0 a_e0_p a_e0_n b_e0_p b_e0_n 0 0 0 vddd vbt vbd vdda_tp vddd 0 trim_preamp
+xb_e0 a_e0_p a_e0_n b_e0_p b_e0_n 0 0 0 vddd vbn vbd vdda_tp vddd 0 trim_preamp
 xa_e1 hp hn ta9 tb9 a_e1_p a_e1_n vbn vdda_p1 0 preamp1_edge
-xb_e1 a_e1_p a_e1_n b_e1_p b_e1_n 0 0 0 vddd vbt vbd vdda_tp vddd 0 trim_preamp
+xb_e1 a_e1_p a_e1_n b_e1_p b_e1_n 0 0 0 vddd vbn vbd vdda_tp vddd 0 trim_preamp
 
 * route from each trimmed preamp to its folder, 20 fF a side as in hoofold_core
 xwire_p0_p b_p0_p 0 cparasitic c=20f

@@ -4,7 +4,7 @@ Small-signal time constant of each stage at the P1 crossing
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ibias vdda ibias 50u
-xbias ibias vbn vbd vbt vdda 0 bias
+xbias ibias vbn vbd vdda 0 bias
 
 * input at the crossing, through the hold-node source
 vin vin 0 -0.2486 ac 1
@@ -17,14 +17,14 @@ vtb tb 0 0.975
 
 * one chain; pair B of the folder held as in F1 and F2
 xa hp hn ta tb ap an vbn vdda 0 preamp1
-xb ap an bp bn 0 0 0 vddd vbt vbd vdda vddd 0 trim_preamp
+xb ap an bp bn 0 0 0 vddd vbn vbd vdda vddd 0 trim_preamp
 xf bp bn 0 vdda 0 vdda op on vbn vdda 0 folder
 xcp op 0 cparasitic C=240f
 xcn on 0 cparasitic C=240f
 
 * second chain, its folder with the ring as 800 ohm to each neighbour, both held at the common mode
 xa2 hp hn ta tb ap2 an2 vbn vdda 0 preamp1
-xb2 ap2 an2 bp2 bn2 0 0 0 vddd vbt vbd vdda vddd 0 trim_preamp
+xb2 ap2 an2 bp2 bn2 0 0 0 vddd vbn vbd vdda vddd 0 trim_preamp
 xf2 bp2 bn2 0 vdda 0 vdda rp rn vbn vdda 0 folder
 xcrp rp 0 cparasitic C=240f
 xcrn rn 0 cparasitic C=240f

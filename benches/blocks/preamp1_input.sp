@@ -4,7 +4,7 @@ Preamp1 input capacitance on the hold node over every tap pair and the full inpu
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ibias vdda ibias 50u
-xbias ibias vbn vbd vbt vdda 0 bias
+xbias ibias vbn vbd vdda 0 bias
 
 * INP carries the test signal, INN and the taps are held
 vinp inp_s 0 dc 0.85 ac 1
@@ -15,7 +15,7 @@ vrefa refa 0 0.85
 vrefb refb 0 0.85
 
 xdut inp inn refa refb outp outn vbn vdda 0 preamp1
-xload outp outn loadp loadn 0 0 0 vddd vbt vbd vdda vddd 0 trim_preamp
+xload outp outn loadp loadn 0 0 0 vddd vbn vbd vdda vddd 0 trim_preamp
 
 .control
 set noaskquit

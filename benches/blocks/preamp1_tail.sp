@@ -4,7 +4,7 @@ Preamp1 tail current with both gates of the first pair at the lowest tap
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 ibias vdda ibias 50u
-xbias ibias vbn vbd vbt vdda 0 bias
+xbias ibias vbn vbd vdda 0 bias
 
 * inputs through the hold-node and ladder source resistance
 vinp inp_s 0 0.85
@@ -18,7 +18,7 @@ rrefb refb_s refb 60
 
 * preamp1 loaded with its trim_preamp
 xdut inp inn refa refb outp outn vbn vdda 0 preamp1
-xload outp outn loadp loadn 0 0 0 vddd vbt vbd vdda vddd 0 trim_preamp
+xload outp outn loadp loadn 0 0 0 vddd vbn vbd vdda vddd 0 trim_preamp
 
 .options method=gear reltol=1e-4
 .control

@@ -21,7 +21,7 @@ RT reft_src REFT 1
 RB refb_src REFB 1
 XL REFT REFB TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TC VSS ref_ladder
 IB VDDA IBIAS 50u
-XB IBIAS VBN VBD VBT VDDA VSS bias
+XB IBIAS VBN VBD VDDA VSS bias
 
 * trim mode for 8 codes of 5 cycles each, then normal mode with the input on each nominal tap pair for 2 cycles
 VEN en_src 0 pwl(0 0 1n 0 1.1n {vdd} 162n {vdd} 162.1n 0)

@@ -21,7 +21,7 @@ RT reft_src REFT 1
 RB refb_src REFB 1
 XL REFT REFB TA0 TA1 TA2 TA3 TA4 TA5 TA6 TA7 TA8 TA9 TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 TB9 TC VSS ref_ladder
 IB VDDA IBIAS 50u
-XB IBIAS VBN VBD VBT VDDA VSS bias
+XB IBIAS VBN VBD VDDA VSS bias
 VCAL CAL_EN 0 0
 VS0 CAL_SEL0 0 0
 VS1 CAL_SEL1 0 0

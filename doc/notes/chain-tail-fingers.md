@@ -11,6 +11,3 @@ The tails were single fingers (W = 120 µm, ng = 1) mirrored from a 20 µm diode
 ## Fix
 
 Every NMOS current source is now a copy of one unit, 4 µm / 2 µm at 5 µA, scaled with m. The IBIAS diode is 10 units, a preamp1 tail 11, a trim_preamp tail 23 and a folder tail 58. The PMOS sources in the folder are likewise copies of their 3 µm / 0.3 µm diode. The longer L still leaves about 4% per 100 mV of drain voltage, so the unit counts were set from currents measured in the chain at tt rather than from the ratio alone.
-
-The trim_preamp tail has since been redrawn as four wide devices of 23 µm / 2 µm, mirrored
-from a diode of one such finger on a bias line of its own (layout-tail-width.md).
