@@ -41,7 +41,10 @@ and trim codes, and residual seed 3 at tt gave 10.19 mV at the input and 8.54 mV
 against 10.4 and 8.66 mV. Both runs used the first cut's cells. The trapezoidal rule is
 not used, because it moved the worst DNL of the cold ramp and stopped at slow with a
 timestep too small at REFT. The trim_range sweeps moved by 0.002 mV at cold when their
-step went from 1 to 2 mV at the input.
+step went from 1 to 2 mV at the input. Twice the default truncation tolerance
+(``trtol=14``) took a fifth off a probe of the core but nothing off a residual seed, and
+it moved the trim search by one or two codes, so it is not used either
+(``doc/notes/signoff-time-attempts.md``).
 
 Cost of one cycle
 -----------------
@@ -96,11 +99,15 @@ Cost of the converter benches
      - 645 to 889 s of CPU a seed at tt (seeds 7, 10, 11, 13, 14, 16, 18, 19 and 20,
        machine load 7 to 13)
    * - trim_range
-     - four static sweeps of about 210 points on the short netlist
-     - 79 to 98 s of CPU at tt, cold and fast; 125 s at slow with a 2 ns step limit
+     - four static sweeps of about 210 points on the short netlist, one deck each, side
+       by side
+     - 99 s of CPU and 28 s at tt (tail on VBT, this session); before, in one deck, 79 to
+       98 s at tt, cold and fast
    * - power
-     - 60 cycles of the whole core
-     - not run on this cut by hand; about 650 s from the cycle cost above
+     - two runs of 32 cycles of the whole core side by side, each averaging the supplies
+       over its last 20
+     - 1,156 s of CPU and 9.9 minutes for two runs of 40 cycles (20 settling) at tt,
+       machine load 3 to 4, before the settling went to 12 cycles
    * - trim_cell
      - DC sweeps and two 14 ns runs of one trim_preamp with its neighbours
      - about 1 minute of CPU for the whole ``signoff run signoff/trim_preamp.toml``
