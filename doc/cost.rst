@@ -101,13 +101,15 @@ Cost of the converter benches
    * - trim_range
      - four static sweeps of about 210 points on the short netlist, one deck each, side
        by side
-     - 99 s of CPU and 28 s at tt (tail on VBT, this session); before, in one deck, 79 to
-       98 s at tt, cold and fast
+     - 99 s of CPU and 28 s at tt in four decks, on the cells with the trim_preamp tail on
+       VBT that were later reverted; 79 to 98 s at tt, cold and fast in one deck on the
+       landed cells
    * - power
      - two runs of 32 cycles of the whole core side by side, each averaging the supplies
        over its last 20
-     - 1,156 s of CPU and 9.9 minutes for two runs of 40 cycles (20 settling) at tt,
-       machine load 3 to 4, before the settling went to 12 cycles
+     - 1,156 s of CPU and 9.9 minutes for two runs of 40 cycles (20 settling) at tt on
+       the cells with the tail on VBT, machine load 3 to 4, before the settling went to
+       12 cycles
    * - trim_cell
      - DC sweeps and two 14 ns runs of one trim_preamp with its neighbours
      - about 1 minute of CPU for the whole ``signoff run signoff/trim_preamp.toml``
@@ -120,34 +122,69 @@ minutes). front_static takes about 60 s (two 402 ns sweeps) and the others under
 The whole run
 -------------
 
-``.ci/run`` ran once, whole, on commit aa6dc40 in a fresh clone with an empty HOME on
-this 8-core machine, and took 84 minutes 55 seconds and 36,904 s of user CPU (106 s of
-system time), against the 60 minutes and 20,000 s planned (signoff/pending,
-signoff_time). Another designer's two ngspice runs shared the machine during its first
-15 minutes or so. signoff's spec check took 4,927 s, its fault check 99 s and the whole
-``signoff/trim_preamp.toml`` under a minute.
+``.ci/run`` ran whole three times, each in a fresh clone with an empty HOME on this
+8-core machine. signoff hands the runs of ``signoff/hoofold.toml`` to eight workers in
+the order of the rows: the four ramps, the 20 residual seeds, the four trim ranges and
+the power run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 12 12 11 11
+
+   * - commit
+     - cells and scheduling
+     - whole run
+     - user CPU
+     - spec check
+     - fault check
+   * - aa6dc40
+     - landed cells, power in one 60-cycle run; two other ngspice runs shared the
+       machine for the first 15 minutes
+     - 84 min 55 s
+     - 36,904 s
+     - 4,927 s
+     - 99 s
+   * - 71e78a9
+     - trim_preamp tail on VBT (reverted), power in two windows, one deck a sweep code,
+       the drawn cell's sign-off alongside; failed, residual seed 2 stopped at 6 minutes
+     - 65 min 19 s
+     - 28,995 s
+     - 3,826 s
+     - 49 s
+   * - baef20c
+     - landed cells with the scheduling of 71e78a9
+     - 75 min 29 s
+     - 33,389 s
+     - 4,427 s
+     - 70 s
+
+Wall times in the run on baef20c, from the start of the spec check:
 
 .. list-table::
    :header-rows: 1
    :widths: 30 70
 
    * - bench
-     - wall time in that run
+     - wall time
    * - ramp
-     - 46.7, 47.2, 49.2 and 47.6 minutes at tt, slow, cold and fast, all four side by
-       side with four residual seeds, 20 ngspice runs on 8 cores
+     - 39.4, 39.6, 41.2 and 39.6 minutes at tt, slow, cold and fast, side by side with
+       four residual seeds, 20 ngspice runs on 8 cores
    * - residual
-     - 13 to 33 minutes a seed, 20 seeds
+     - 13 to 28 minutes a seed; seeds 18 to 20 started after 55 to 59 minutes and ended
+       the spec check at 73.8 minutes
    * - trim_range
-     - 89 to 106 s a corner
+     - 51 to 57 s a corner
    * - power
-     - 11.3 minutes, started last with one residual seed beside it
+     - 7.4 minutes, started after 62 minutes
    * - fault check
-     - 99 s, trim_range at four corners on the patched bias
+     - 70 s, trim_range at four corners on the patched bias
 
-Three things set the total. The four ramps and the 20 residual seeds are 90% of the
-CPU. Each ramp runs four ngspice processes while signoff counts it as one job, so the
-first half hour ran 20 processes on 8 cores. And the power run started last, so the
-run ended with one or two jobs on an idle machine for about 12 minutes. Drawing
-trim_preamp's tail as four wide devices cut a cycle of the core by about 11.5% in a
-probe (``doc/notes/layout-tail-width.md``), and is not in this cut.
+The four ramps and the 20 residual seeds are 90% of the CPU, and the machine stays full
+until the last residual seeds, so the run takes about its CPU time over eight. The
+scheduling changes moved the end of the run from the power run to the last residual
+seeds and saved only about a minute. A cycle is Newton iterations of PSP devices (91% of
+the analysis time is device load), so the run gets shorter only with fewer devices or
+fewer cycles. The trim_preamp tail on VBT took 9.5% off a core cycle, and its run took
+13% less CPU than the one on baef20c (its seed 2 stopped early), but it changed every
+mismatch draw and the residual failed (``doc/notes/layout-tail-width.md``). The attempts are in
+``doc/notes/signoff-time-attempts.md``.

@@ -262,8 +262,10 @@ it (V). Each finding below names the run that covers it in this cut.
        whole ramp at cold, the first landing's fewest hits (2), worst DNL (−0.536 against
        −0.54 LSB) and trim codes, and for residual seed 3 at tt 10.19 mV at the input and
        8.54 mV held against 10.4 and 8.66 mV. The extracted trim_preamp adds about 27% to a
-       cycle of the whole core, and the whole run is expected over 60 minutes
-       (signoff/pending, signoff_time).
+       cycle of the whole core. The whole run still takes over 60 minutes after three
+       attempts (``doc/notes/signoff-time-attempts.md``, signoff/pending, signoff_time): a
+       looser truncation test moved the trim codes, and a trim_preamp tail of fewer devices
+       changed every mismatch draw and exposed a weak calibration path (trim_path_draws).
    * - L7
      - Rows R10 to R12 of this table carried a pasted paragraph in place of their runs.
      - low

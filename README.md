@@ -31,7 +31,7 @@ and the design review of the plan, with the run behind each finding, is in
 
 The figures below are from single benches, each run at one corner in ngspice 45 on this
 cut: schematic cells with the drawn trim_preamp's extraction in every converter bench
-(trim_range_drawn is on the extraction alone). The whole CI run on commit aa6dc40 gave
+(trim_range_drawn is on the extraction alone). The whole CI run on commit baef20c gave
 the same figure for every row, and the power and offset_sigma figures are from it. The
 limits are the specification's.
 
@@ -41,7 +41,7 @@ limits are the specification's.
 | trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (seeds 1 to 20, worst seeds 10 and 16) | | | | `python3 -m hoofold.bench residual --corner tt --seed N`, one seed at a time |
 | trim_range: smaller side of the smallest preamp | at least 15 mV | 21.19 mV | 28.81 mV | 18.12 mV | 20.39 mV | `python3 -m hoofold.bench trim_range --corner C` |
 | trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
-| power: supply power, ladder aside | at most 12 mW | 10.98 mW | | | | power, tt, in the CI run |
+| power: supply power, ladder aside | at most 12 mW | 10.98 mW | | | | power, tt, in the CI run on baef20c |
 | offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.82 mV (mean of seeds 1 to 20) | | | | residual, tt, in the CI run |
 | linearity_yield, sndr, sfdr, model_agreement | | not built | | | | the model is not built yet |
 | sequencer rows | | not built | | | | trim_seq is not built yet |
@@ -67,7 +67,7 @@ in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make demo` | netlists the cells, runs the trim search at tt, converts a short full-scale sine on the whole core and prints the codes, with a plot in `build/demo/demo.png` |
-| `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/hoofold.toml` and `signoff/trim_preamp.toml`, then the open items |
+| `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/hoofold.toml` with `signoff/trim_preamp.toml` alongside, then the open items |
 
 Both make their own Python environment in `build/venv` from `requirements.txt` and
 build the netlists and the layout first. Outside CI, `make review` runs the block

@@ -53,10 +53,18 @@ bias fault also runs at every corner after the spec check, now run side by side 
 the same figures (21.33 mV at tt). And `make test` starts the drawn cell's sign-off
 alongside the converter's, because it needs only a minute.
 
-The whole run on 71e78a9 took 21% less CPU than the one on aa6dc40, and still 65 minutes.
-It failed: with the tail redrawn, every device drew other mismatch, residual seed 2
-stopped with a timestep too small at REFT as the select of tap pair 7 started, and seed 1
-gave 4.44 mV (`layout-tail-width.md`). Seed 2's run ended early, so a passing run of the
-same cells would have taken a little longer. The tail went back to the 23 units. The
-scheduling changes stay, and the last whole run of this issue, on the landed cells, is in
-`doc/cost.rst`.
+The whole run on 71e78a9 took 13% less CPU than the later one on the landed cells, and
+still 65 minutes. It failed: with the tail redrawn, every device drew other mismatch,
+residual seed 2 stopped with a timestep too small at REFT as the select of tap pair 7
+started, and seed 1 gave 4.44 mV (`layout-tail-width.md`). Seed 2's run ended after 6
+minutes, so a passing run of the same cells would have taken a little longer. The tail
+went back to the 23 units.
+
+The scheduling changes stay. On the landed cells the whole run took 75 min 29 s and
+33,389 s of CPU (`.ci/run` on baef20c), against 76 min 7 s in the landing's CI, because
+the run now ends with the last residual seeds instead of the power run. The target is
+still missed, so it stays in `signoff/pending` (signoff_time). What is left is fewer
+devices: the ten extracted trim_preamps and the sixteen static select bootstraps of
+track_hold are most of the short netlist, and a smaller count there changes every
+mismatch draw, so it has to wait until the calibration path holds over more draws
+(trim_path_draws).
