@@ -17,7 +17,7 @@ with the extracted trim_preamp, tt with mismatch), cut after the first step of t
 search at code 8, with every node of select 6 saved. Only the change in the table was
 made to each copy. The runs live in /work/probe3 outside the repository, one folder
 per run, and were run through `hoofold.spice.run` with one thread each, two at a time.
-The four runs on seed 2 found the same codes for P0 to P5 (9, 7, 5, 8, 8, 8) as the
+The five runs on seed 2 found the same codes for P0 to P5 (9, 7, 5, 8, 8, 8) as the
 earlier rerun of the deck, so they reached the P6 step in the same state.
 
 | run | change to the deck | seed | P6 selected at | outcome |
@@ -28,6 +28,7 @@ earlier rerun of the deck, so they reached the P6 step in the same state.
 | r4_seed1 | header with seed 1 | 1 | 127.5 ns | ran through to 135.5 ns |
 | r5_tmax20p | maximum step 20 ps instead of 200 ps in the `tran` line | 2 | 143.5 ns | ran through to 151.5 ns |
 | r6_seed3 | header with seed 3 | 3 | 143.5 ns | ran through to 151.5 ns |
+| r7_currents | as r2_step20p, with `ids` of MST, MSA, MSJ, MSB, MSK and MSC saved | 2 | 143.5 ns | ran through to 151.5 ns, nodes as in r2_step20p |
 
 Every run that got through gave the same start. The figures are taken from the moment
 CAL_SEL changes to the end of the run, and side p is on TA7, side n on TB7. The values
@@ -100,8 +101,11 @@ P5 went through in every run, so tap pair 7 is just where this draw's steps brok
 The runs also show some real behaviour of the select, none of which stops the
 circuit. The top plate rises up to 0.13 V above VDDD before the select gate reaches
 0.5 V, while MST still has its gate low, so MST runs backwards into VDDD. In
-r2_step20p that lasts from about 144.05 to 144.21 ns. We saved no device currents and
-cannot say how much charge it costs. The cap ends at 0.84 to 0.88 V and the select gate as much above its tap, rather than the
+r7_currents that lasts from 144.05 to 144.30 ns, with a peak of 61 uA, and takes
+7.1 fC from the p side and 6.8 fC from the n side. On a cap of about 290 fF that is
+24 mV, small next to the 95 and 89 fC that MSA passes to the select gate. The
+PSP `ids` is a magnitude, so we took its direction from the node voltages. The cap
+ends at 0.84 to 0.88 V and the select gate as much above its tap, rather than the
 "about the tap plus VDD" of hold-one-path.md. For select 5, after 16 ns on P5 in
 r2_step20p, the same figure is 0.86 V on TA6 and 0.87 V on TB6, so tap pair 7 is not
 weaker than its neighbour. `pick6` overshoots VDDD by up to 64 mV and `pick6_n` dips
@@ -129,5 +133,7 @@ the whole run, took 7 min 3 s. A tighter reltol (r3_reltol1m, 5 min 41 s) also g
 through, but it changes every step of the run and guards no particular moment. We
 have not changed the bench. It is part of the sign-off, and every seed's trim would
 then have to be shown unchanged in a whole run. Turning MST off before the bottom
-plate rises would stop the backflow into VDDD, but we have not tried it and nothing
-here shows that it matters.
+plate rises would stop the backflow into VDDD, but it would win only about 24 mV of
+gate drive (r7_currents), and we have not tried it. Most of the drop from 1.2 V to
+0.84 V is the charge the select gates take, so a larger `CS*` would be the way to more
+drive, if the trim needs it.
