@@ -132,9 +132,13 @@ every seed a new draw.
   code whose crossing is at or above the tap, saw the tap through the calibration path
   differently from the bisection's level through INP and INN.
 
-So tap pair 7 in trim mode is weak in two ways under mismatch: its select can fail to start
-numerically, and its held level can sit millivolts away from the same level taken through
-the external path (the open item hold_trim_mode). The tail change did not touch that path.
-It only drew other samples, and the 20 seeds of the landed netlist happen to contain no draw
-this bad. The change was reverted until the calibration path holds over more draws, and the
-finding is listed in `signoff/pending` (trim_path_draws).
+A closer look at seed 2 (`hold-select-start-draws.md`) found the stop to be a trap of the
+solver. The select's control latch flips with positive feedback, and the same draw runs
+through that moment with a 20 ps step bound or a tighter reltol, starting the select as
+well as seeds 1 and 3 do. Any draw can put a step there, so the benches need a step bound
+around each CAL_SEL change before a netlist that reorders the devices can be trusted. The
+−4.44 mV of seed 1 is not explained by the select's start, and it points at the open item
+hold_trim_mode under mismatch. The tail change did not touch that path. It only drew
+other samples, and the 20 seeds of the landed netlist happen to contain no draw this bad.
+The change was reverted until the benches and the calibration path hold over more draws,
+and the finding is listed in `signoff/pending` (trim_path_draws).
