@@ -182,7 +182,7 @@ Wall times in the run on baef20c, from the start of the spec check:
 The four ramps and the 20 residual seeds are 90% of the CPU, and the machine stays full
 until the last residual seeds, so the run takes about its CPU time over eight. The
 scheduling changes moved the end of the run from the power run to the last residual
-seeds and saved only about a minute. A cycle is Newton iterations of PSP devices (91% of
+seeds and saved under a minute against the landing's CI (76 min 7 s). A cycle is Newton iterations of PSP devices (91% of
 the analysis time is device load), so the run gets shorter only with fewer devices or
 fewer cycles. The trim_preamp tail on VBT took 9.5% off a core cycle, and its run took
 13% less CPU than the one on baef20c (its seed 2 stopped early), but it changed every
