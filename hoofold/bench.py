@@ -497,13 +497,25 @@ def convert(setup, codes, source, count, folder, title, saves=(), measures=()):
                 "wrdata bits.txt " + " ".join(f"v(fine{i})" for i in range(32)) + " v(coarse)"]
     deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
     figures = spice.figures(spice.run(deck, folder, "convert", minutes=60))
-    table = np.loadtxt(folder / "bits.txt", ndmin=2)
+    fine, coarse = read_bits(folder / "bits.txt", begin, count, setup.vdd)
+    return fine, coarse, figures
+
+
+def read_bits(path, begin, count, vdd):
+    """Fine and coarse bits of count samples from the first sampling edge at begin, read from
+    the wrdata file of the 32 fine outputs and the coarse output."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"cannot read the bits {path}: {error}") from None
     time, values = table[:, 0], table[:, 1::2]
     if values.shape[1] != 33:
-        raise SpiceError(f"{folder / 'bits.txt'} holds {values.shape[1]} signals, not 33")
+        raise SpiceError(f"{path} holds {values.shape[1]} signals, not 33")
     reads = begin + np.arange(count) * PERIOD + READ_AFTER_SAMPLE
-    bits = np.array([np.interp(reads, time, values[:, column]) > setup.vdd / 2 for column in range(33)]).T.astype(np.uint8)
-    return bits[:, :32], bits[:, 32], figures
+    if reads[-1] > time[-1]:
+        raise SpiceError(f"{path} ends at {time[-1]:.4g} s, before the last sample is out")
+    bits = np.array([np.interp(reads, time, values[:, column]) > vdd / 2 for column in range(33)]).T.astype(np.uint8)
+    return bits[:, :32], bits[:, 32]
 
 
 def ramp_part(setup, codes, first, count, name):
@@ -547,39 +559,51 @@ def ramp(setup):
 
 # power
 
-POWER_SETTLE_CYCLES, POWER_WINDOW_CYCLES, POWER_PARTS, POWER_BIN, POWER_RECORD = 12, 20, 2, 31, 64
+# Two windows of 32 samples make one coherent record of 64 samples with the sine at bin 31
+# (121 MHz), so the bench also gives the SNDR and SFDR of the transistors near Nyquist.
+POWER_SETTLE_CYCLES, POWER_WINDOW_CYCLES, POWER_PARTS, POWER_BIN, POWER_RECORD = 12, 32, 2, 31, 64
+POWER_AMPLITUDE = 0.2
 
 
 def power_part(setup, part):
-    """Supply currents over one window of the sine. Part p starts its sine where the window of
-    part p - 1 ended, so the parts together cover POWER_PARTS windows of one continuous record."""
+    """Supply currents and output codes over one window of the sine. Part p starts its sine where
+    the window of part p - 1 ended, so the parts together cover one continuous record."""
     frequency = POWER_BIN / (POWER_RECORD * PERIOD)
     phase = 360 * frequency * part * POWER_WINDOW_CYCLES * PERIOD % 360
-    sine = f"sin(0 0.2 {frequency:.6e} 0 0 {phase:.4f})"
-    body = stimulus(setup, "hoofold_core", sine) + "\n.save i(vdda) i(vddd)\n"
+    sine = f"sin(0 {POWER_AMPLITUDE} {frequency:.6e} 0 0 {phase:.4f})"
+    body = stimulus(setup, "hoofold_core", sine)
+    body += "\n.save i(vdda) i(vddd) " + " ".join(f"v(fine{i})" for i in range(32)) + " v(coarse)\n"
     start = FIRST_EDGE + POWER_SETTLE_CYCLES * PERIOD
     stop = start + POWER_WINDOW_CYCLES * PERIOD
     control = ["set noaskquit"]
     for k in range(PREAMPS):
         control += fixed_code_alters(k, 8, setup.vdd)
-    control += [tran(stop),
+    control += [tran(stop + READ_AFTER_SAMPLE),
                 f"meas tran analog_current avg i(vdda) from={start:.4e} to={stop:.4e}",
                 f"meas tran digital_current avg i(vddd) from={start:.4e} to={stop:.4e}",
-                "echo analog_amps = $&analog_current", "echo digital_amps = $&digital_current"]
+                "echo analog_amps = $&analog_current", "echo digital_amps = $&digital_current",
+                "wrdata bits.txt " + " ".join(f"v(fine{i})" for i in range(32)) + " v(coarse)"]
+    folder = setup.folder / f"power{part}"
     deck = setup.deck(f"power at 250 MS/s, near-Nyquist sine, window {part}", body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    found = spice.figures(spice.run(deck, setup.folder / f"power{part}", "power", minutes=40))
+    found = spice.figures(spice.run(deck, folder, "power", minutes=40))
     if "analog_amps" not in found or "digital_amps" not in found:
         raise SpiceError(f"power window {part} printed no supply current")
-    return found["analog_amps"], found["digital_amps"]
+    fine, coarse = read_bits(folder / "bits.txt", start, POWER_WINDOW_CYCLES, setup.vdd)
+    return found["analog_amps"], found["digital_amps"], encoder.encode(fine, coarse)
 
 
 def power(setup):
-    """Supply power after the settling cycles, averaged over the windows, which run side by side."""
+    """Supply power after the settling cycles, averaged over the windows, which run side by side,
+    and the spectrum of the record they convert together."""
     with ThreadPoolExecutor(POWER_PARTS) as pool:
-        currents = list(pool.map(lambda part: power_part(setup, part), range(POWER_PARTS)))
-    analog = -1000 * setup.vdd * np.mean([current[0] for current in currents])
-    digital = -1000 * setup.vdd * np.mean([current[1] for current in currents])
-    return {"supply_mw": analog + digital, "analog_mw": analog, "digital_mw": digital}
+        parts = list(pool.map(lambda part: power_part(setup, part), range(POWER_PARTS)))
+    analog = -1000 * setup.vdd * np.mean([part[0] for part in parts])
+    digital = -1000 * setup.vdd * np.mean([part[1] for part in parts])
+    codes = np.concatenate([part[2] for part in parts])
+    np.savetxt(setup.folder / "power_codes.txt", codes, fmt="%d")
+    sndr, sfdr = measure.spectrum_figures(codes, POWER_BIN)
+    return {"supply_mw": analog + digital, "analog_mw": analog, "digital_mw": digital,
+            "sndr_db": sndr, "sfdr_db": sfdr, "record_samples": codes.size}
 
 
 BENCHES = {"residual": residual, "trim_range": trim_range, "ramp": ramp, "power": power}
