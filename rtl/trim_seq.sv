@@ -71,35 +71,45 @@ module trim_seq (
     // Search step
     // Going down, the first code that is not above is stepped back up by one and kept.
     // Going up, the first code that is above is kept. Codes 0 and 15 stop with the flag.
+    // Both outcomes are worked out from the state alone, so that FINE, which arrives late,
+    // only drives the final selection.
+    logic       stop_if_above, stop_if_below;
+    logic       saturated_if_above, saturated_if_below;
+    logic [3:0] code_if_above, code_if_below;
+
+    always_comb begin
+        code_if_above      = code;
+        stop_if_above      = 1'b1;
+        saturated_if_above = 1'b0;
+        if (!(stepping && !down)) begin
+            if (code == 4'd0) saturated_if_above = 1'b1;
+            else begin
+                code_if_above = code - 4'd1;
+                stop_if_above = 1'b0;
+            end
+        end
+
+        code_if_below      = code;
+        stop_if_below      = 1'b1;
+        saturated_if_below = 1'b0;
+        if (stepping && down) begin
+            code_if_below = code + 4'd1;
+        end else begin
+            if (code == 4'd15) saturated_if_below = 1'b1;
+            else begin
+                code_if_below = code + 4'd1;
+                stop_if_below = 1'b0;
+            end
+        end
+    end
+
     logic       stop;
     logic       saturated;
     logic [3:0] next_code;
 
-    always_comb begin
-        stop      = 1'b0;
-        saturated = 1'b0;
-        next_code = code;
-        if (going_down) begin
-            if (!above) begin
-                next_code = code + 4'd1;
-                stop      = 1'b1;
-            end else if (code == 4'd0) begin
-                saturated = 1'b1;
-                stop      = 1'b1;
-            end else begin
-                next_code = code - 4'd1;
-            end
-        end else begin
-            if (above) begin
-                stop = 1'b1;
-            end else if (code == 4'd15) begin
-                saturated = 1'b1;
-                stop      = 1'b1;
-            end else begin
-                next_code = code + 4'd1;
-            end
-        end
-    end
+    assign stop      = above ? stop_if_above : stop_if_below;
+    assign saturated = above ? saturated_if_above : saturated_if_below;
+    assign next_code = above ? code_if_above : code_if_below;
 
     always_ff @(negedge clk or negedge run_n) begin
         if (!run_n) begin
