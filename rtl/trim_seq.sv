@@ -71,8 +71,9 @@ module trim_seq (
     // Search step
     // Going down, the first code that is not above is stepped back up by one and kept.
     // Going up, the first code that is above is kept. Codes 0 and 15 stop with the flag.
-    // Both outcomes are worked out from the state alone, so that FINE, which arrives late,
-    // only drives the final selection.
+    // Both outcomes are worked out from the state and registered on the settling edge, so
+    // that FINE, which arrives only 2 ns before the judging edge at slow, drives nothing but
+    // the final selection.
     logic       stop_if_above, stop_if_below;
     logic       saturated_if_above, saturated_if_below;
     logic [3:0] code_if_above, code_if_below;
@@ -103,27 +104,28 @@ module trim_seq (
         end
     end
 
+    logic [5:0] if_above_q, if_below_q;
     logic       stop;
     logic       saturated;
     logic [3:0] next_code;
 
-    assign stop      = above ? stop_if_above : stop_if_below;
-    assign saturated = above ? saturated_if_above : saturated_if_below;
-    assign next_code = above ? code_if_above : code_if_below;
+    assign {stop, saturated, next_code} = above ? if_above_q : if_below_q;
 
     always_ff @(negedge clk or negedge run_n) begin
         if (!run_n) begin
-            state     <= IDLE;
-            preamp    <= 3'd0;
-            settled   <= 1'b0;
-            stepping  <= 1'b0;
-            down      <= 1'b0;
-            codes     <= {8{4'd8}};
-            flags     <= 8'd0;
-            bit_index <= 6'd0;
-            cal_en    <= 1'b0;
-            trim_so   <= 1'b0;
-            trim_done <= 1'b0;
+            state      <= IDLE;
+            preamp     <= 3'd0;
+            settled    <= 1'b0;
+            stepping   <= 1'b0;
+            down       <= 1'b0;
+            if_above_q <= 6'd0;
+            if_below_q <= 6'd0;
+            codes      <= {8{4'd8}};
+            flags      <= 8'd0;
+            bit_index  <= 6'd0;
+            cal_en     <= 1'b0;
+            trim_so    <= 1'b0;
+            trim_done  <= 1'b0;
         end else begin
             case (state)
                 // P0's select and code 8 go on at this edge
@@ -134,7 +136,9 @@ module trim_seq (
 
                 SEARCH: begin
                     if (!settled) begin
-                        settled <= 1'b1;
+                        settled    <= 1'b1;
+                        if_above_q <= {stop_if_above, saturated_if_above, code_if_above};
+                        if_below_q <= {stop_if_below, saturated_if_below, code_if_below};
                     end else begin
                         codes[{preamp, 2'b00} +: 4] <= next_code;
                         flags[preamp] <= saturated;
