@@ -1,0 +1,161 @@
+Trim sequencer
+==============
+
+trim_seq (``rtl/trim_seq.sv``) trims the eight second preamps P0 to P7 on the tester.
+While TRIM_EN is high it feeds each preamp its own threshold through the calibration
+path, searches that preamp's 4-bit DAC code on the decisions of one fine comparator, and
+then shifts the codes out on TRIM_SO. The tester writes them to TRIM[31:0] and drops
+TRIM_EN, and from then on TRIM drives the DACs. The block runs on CLK alone, and TRIM_EN
+doubles as its reset, so it needs no pin of its own.
+
+Ports
+-----
+
+=========  ===  =====  ========================================================================
+port       dir  width  meaning
+=========  ===  =====  ========================================================================
+clk        in   1      CLK, 250 MHz. The converter samples on its rising edge, and CLK high is hold
+trim_en    in   1      TRIM_EN. Low holds the sequencer in reset (asserted at once, let go on the
+                       second falling edge of CLK)
+fine       in   32     FINE[31:0] from the comparator latches
+trim       in   32     TRIM[31:0], the tester's codes, Pk on trim[4k+3:4k]
+dac_code   out  32     codes on the DACs: the search codes while trim_en is high, trim otherwise
+cal_en     out  1      CAL_EN, high while a preamp is being searched
+cal_sel    out  3      CAL_SEL[2:0] = k, so tap pair k + 1 is sampled
+trim_so    out  1      TRIM_SO, the serial frame
+trim_done  out  1      TRIM_DONE, high from the clock after the frame until trim_en drops
+=========  ===  =====  ========================================================================
+
+Operation
+---------
+
+With TRIM_EN low the sequencer is idle. dac_code follows trim, and cal_en, trim_so and
+trim_done are low.
+
+When TRIM_EN rises, the third falling edge of CLK puts on cal_en with cal_sel = 0 and code
+8 for P0. With tap pair k + 1 selected, the ideal input of Pk is exactly its threshold, so
+comparator 8(k mod 4) tells us on which side of the tap Pk's crossing lies. P0 to P3
+cross that comparator rising, so the crossing is at or above the tap when its FINE bit is
+0. P4 to P7 cross it falling, and the crossing is at or above the tap when the bit is 1.
+
+The search keeps the lowest code that puts the crossing at or above the tap. From code 8,
+it steps down while the crossing is above and, at the first code where it is not, steps
+back up one code and stops. If the crossing is not above at code 8, it steps up until it
+is and stops there. Two examples, with the crossing given relative to the tap at code 8
+in trim steps:
+
+==========  ==================  ==========
+crossing    codes judged        kept
+==========  ==================  ==========
++1.3        8, 7, 6             7
+−2.4        8, 9, 10, 11        11
+==========  ==================  ==========
+
+The search of a preamp ends at code 0 if the crossing is still above there, or at 15 if
+it is still not above, and that preamp's saturation flag is set. It judges 2 to 9 codes a
+preamp. Once a preamp stops, the next one's select and code 8 go on at the same edge.
+After P7 stops, cal_en drops and the input path returns to INP and INN, while the search
+codes stay on the DACs as long as TRIM_EN is high. A whole trim takes between 77 and 189
+clocks (0.3 to 0.8 µs).
+
+Timing
+------
+
+Every register is clocked on the falling edge of CLK. FINE of a sample is out 3.3 ns after
+its sampling edge at tt and 3.9 ns at slow, and it cannot change before the next strobe,
+6.3 ns after that edge. The falling edge 6 ns after the sampling edge therefore catches
+it with about 2 ns of setup and 0.3 ns of hold, and we change the code on that same edge.
+A code is held for one settling cycle and judged on the sample after it, so each code
+takes two clocks. For a code put on at the falling edge t:
+
+=========  ==============================================================================
+time       event
+=========  ==============================================================================
+t          code (and for a new preamp, cal_sel) goes on as the track phase starts
+t + 2 ns   rising edge: the sample that judges the code is taken
+t + 4 ns   falling edge: FINE of the sample taken before the code changed is ignored
+t + 5.9 ns FINE of the judged sample is out (slow)
+t + 8 ns   falling edge: FINE is registered and the next code goes on
+t + 8.3 ns earliest change of FINE, at the next strobe
+=========  ==============================================================================
+
+FINE reaches the registers through a short path only. Both outcomes of a judgement are
+worked out from the state and registered on the settling edge at t + 4 ns, and the FINE
+bit just selects between them.
+
+Frame
+-----
+
+After P7, TRIM_SO carries a start bit and 40 data bits, one a clock, and idles low
+before and after them. TRIM_SO changes on the falling edge of CLK, and a tester samples
+it on the rising edge half a period later. TRIM_DONE rises on the clock after the last
+bit, together with TRIM_SO returning low.
+
+=============  ==========================================================
+bit sent       content
+=============  ==========================================================
+0              start bit, 1
+1 + 4k + j     bit j of the code of Pk (k = 0 to 7, j = 0 to 3, LSB first)
+33 + k         saturation flag of Pk
+=============  ==========================================================
+
+Verification
+------------
+
+Three command benches in ``hoofold/sequencer.py`` cover the block, and each prints its
+figures as ``name = number`` lines. They work in ``$SIGNOFF_DIR``, or by hand in
+``build/sequencer/BENCH``.
+
+``sequencer_bench`` (``python3 -m hoofold.sequencer bench``) builds
+``benches/sequencer/sequencer_bench.cpp`` around the RTL in Verilator. Its model gives
+each preamp an offset and a trim step, and FINE of a sample comes from the code on
+dac_code and the selected tap at the slow corner's 3.9 ns. At the next strobe FINE turns
+to noise, and a sample whose code or tap moved between the start of its track phase and
+its strobe decides at random. Only the observing comparator carries a decision, and the
+other 31 bits are noise. The bench counts every check that fails. It checks the codes on
+the DACs and in the frame against the search rule, the flags, that each preamp starts at
+code 8 and each code is held two clocks, that no output moves on a rising edge, the frame
+timing and normal mode. Its 12 cases are offsets inside the range on both folds,
+crossings exactly on a tap, both range ends with and without saturation, offsets far
+beyond the range, six random draws (fixed seed) and a TRIM_EN that drops in the middle of
+a search.
+
+``sequencer_reset`` (``python3 -m hoofold.sequencer reset``) runs
+``benches/sequencer/sequencer_reset.sv`` in Icarus. It holds TRIM_EN low with known
+inputs and counts the output bits that are x or z after four clocks, and again four and
+24 clocks after TRIM_EN rises.
+
+``sequencer_flow`` (``python3 -m hoofold.sequencer flow``) runs ``flow/trim_seq/flow.sh``,
+the stock ORFS flow for ihp-sg13g2 up to ``finish``, in ``flow/`` under the run folder.
+The flow's ``lvs`` target is left out because it fails as installed. The flow repairs and
+reports the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) Liberty corners, and
+``flow/trim_seq/corner_slack.tcl`` writes the worst setup and hold slack of each corner
+into its final report. The figures are the router's DRC count from its metrics and, for
+each corner, the worse of setup and hold.
+
+The constraints in ``flow/trim_seq/trim_seq.sdc`` use a 4 ns clock and a 5% derate, late
+and early. FINE has an input delay of 3.9 ns (max) and 2.3 ns (min) on the rising edge,
+with a multicycle of 2 for setup, so setup is checked at the falling edge 6 ns after the
+sample and hold at the falling edge before it. TRIM and TRIM_EN change only while the
+tester sets up a trim or a conversion, so they get a one-period bound and no hold check.
+Every output must be valid half a period after its falling edge, which leaves the DAC
+switches and the track_hold select the hold phase.
+
+Results
+-------
+
+========================================  =====  ======================================
+figure                                    limit  result
+========================================  =====  ======================================
+sequencer_bench.failures                  0      0 (12 cases)
+sequencer_reset.unknown_outputs           0      0 (3 checks)
+sequencer_flow.route_violations           0      0
+sequencer_flow.slack_slow_ns              ≥ 0    SLOW_RESULT
+sequencer_flow.slack_fast_ns              ≥ 0    FAST_RESULT
+========================================  =====  ======================================
+
+FLOW_DETAILS
+
+With ``tests/faults/counter_wraps.patch`` applied to a copy, the code counter wraps at 0
+and 15 instead of stopping with the flag. sequencer_bench then prints failures = 9,
+because the nine cases that hold a preamp beyond the range never finish their frame.
