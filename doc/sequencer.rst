@@ -68,16 +68,16 @@ it with about 2 ns of setup and 0.3 ns of hold, and we change the code on that s
 A code is held for one settling cycle and judged on the sample after it, so each code
 takes two clocks. For a code put on at the falling edge t:
 
-=========  ==============================================================================
-time       event
-=========  ==============================================================================
-t          code (and for a new preamp, cal_sel) goes on as the track phase starts
-t + 2 ns   rising edge: the sample that judges the code is taken
-t + 4 ns   falling edge: FINE of the sample taken before the code changed is ignored
-t + 5.9 ns FINE of the judged sample is out (slow)
-t + 8 ns   falling edge: FINE is registered and the next code goes on
-t + 8.3 ns earliest change of FINE, at the next strobe
-=========  ==============================================================================
+===========  ============================================================================
+time         event
+===========  ============================================================================
+t            code (and for a new preamp, cal_sel) goes on as the track phase starts
+t + 2 ns     rising edge: the sample that judges the code is taken
+t + 4 ns     falling edge: FINE of the sample taken before the code changed is ignored
+t + 5.9 ns   FINE of the judged sample is out (slow)
+t + 8 ns     falling edge: FINE is registered and the next code goes on
+t + 8.3 ns   earliest change of FINE, at the next strobe
+===========  ============================================================================
 
 FINE reaches the registers through a short path only. Both outcomes of a judgement are
 worked out from the state and registered on the settling edge at t + 4 ns, and the FINE
@@ -144,18 +144,27 @@ switches and the track_hold select the hold phase.
 Results
 -------
 
-========================================  =====  ======================================
+Each bench below was run once by hand on commit e3ade21, from the project's root, in its
+default folder under ``build/sequencer/``. The slacks are in ns.
+
+========================================  =====  ==========================
 figure                                    limit  result
-========================================  =====  ======================================
+========================================  =====  ==========================
 sequencer_bench.failures                  0      0 (12 cases)
 sequencer_reset.unknown_outputs           0      0 (3 checks)
 sequencer_flow.route_violations           0      0
-sequencer_flow.slack_slow_ns              ≥ 0    SLOW_RESULT
-sequencer_flow.slack_fast_ns              ≥ 0    FAST_RESULT
-========================================  =====  ======================================
+sequencer_flow.slack_slow_ns              ≥ 0    0.210 (hold; setup 0.566)
+sequencer_flow.slack_fast_ns              ≥ 0    0.057 (hold; setup 1.382)
+========================================  =====  ==========================
 
-FLOW_DETAILS
+The routed block has 72 registers and 579 cells without fill, 9,130 µm² of cells in a
+die of 38,255 µm² (36% utilisation). The kit has no falling-edge flip-flop, so every
+register is a ``dfrbpq_1`` behind a clock inverter, and the tree builder copies those
+inverters to the leaves (80 of them). The worst hold path at both corners is the reset
+synchroniser's shift from one stage to the next. FINE has 0.41 ns of hold slack at fast
+and 0.57 ns of setup slack at slow. The flow's steps took 201 s, most of it detailed
+routing, and the whole bench about 4 minutes on two threads.
 
 With ``tests/faults/counter_wraps.patch`` applied to a copy, the code counter wraps at 0
 and 15 instead of stopping with the flag. sequencer_bench then prints failures = 9,
-because the nine cases that hold a preamp beyond the range never finish their frame.
+because the nine cases in which some preamp saturates never finish their search.

@@ -14,6 +14,9 @@ export SYNTH_HDL_FRONTEND = slang
 export CORNERS = slow fast
 export LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export HOLD_SLACK_MARGIN = 0.05
+
+# Setup is repaired to 0.4 ns rather than just met, because FINE leaves only 2 ns and a
+# weak gate on that path passed the default margin with 0.28 ns to spare
 export SETUP_SLACK_MARGIN = 0.4
 
 # Floorplan
