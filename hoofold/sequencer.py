@@ -1,8 +1,4 @@
-"""Command benches of the trim sequencer: Verilator bench, Icarus reset test and stock flow.
-
-Each prints its figures as `name = number` lines and exits non-zero when its build,
-simulation or flow cannot run. Inside signoff they work in $SIGNOFF_DIR, by hand in
-build/sequencer/NAME."""
+"""Command benches of the trim sequencer: Verilator bench, Icarus reset test and stock flow."""
 
 import argparse
 import json
