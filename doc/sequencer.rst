@@ -112,13 +112,16 @@ each preamp an offset and a trim step, and FINE of a sample comes from the code 
 dac_code and the selected tap at the slow corner's 3.9 ns. At the next strobe FINE turns
 to noise, and a sample whose code or tap moved between the start of its track phase and
 its strobe decides at random. Only the observing comparator carries a decision, and the
-other 31 bits are noise. The bench counts every check that fails. It checks the codes on
-the DACs and in the frame against the search rule, the flags, that each preamp starts at
-code 8 and each code is held two clocks, that no output moves on a rising edge, the frame
-timing and normal mode. Its 12 cases are offsets inside the range on both folds,
-crossings exactly on a tap, both range ends with and without saturation, offsets far
-beyond the range, six random draws (fixed seed) and a TRIM_EN that drops in the middle of
-a search.
+other 31 bits are noise. The bench counts every check that fails. It checks:
+
+- the codes on the DACs and in the frame against the search rule, and the flags,
+- that each preamp starts at code 8, steps by one code and holds each code two clocks,
+- that no output moves on a rising edge,
+- the frame's timing, and normal mode before and after each trim.
+
+Its 12 cases are offsets inside the range on both folds, crossings exactly on a tap, both
+range ends with and without saturation, offsets far beyond the range, six random draws
+(fixed seed) and a TRIM_EN that drops in the middle of a search.
 
 ``sequencer_reset`` (``python3 -m hoofold.sequencer reset``) runs
 ``benches/sequencer/sequencer_reset.sv`` in Icarus. It holds TRIM_EN low with known

@@ -1,6 +1,7 @@
 // Self-checking Verilator testbench of trim_seq around a model of the converter.
 
 #include <cstdint>
+#include <cstdlib>
 #include <cstdio>
 #include <memory>
 #include <random>
@@ -193,7 +194,7 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
         const int so = dut->trim_so;
         const int sel = dut->cal_sel;
 
-        // Every code is held two clocks, and each preamp starts at code 8
+        // Every code is held two clocks, each preamp starts at code 8, and codes step by one
         const int code = (dut->dac_code >> (4 * sel)) & 0xF;
         if (dut->cal_en) {
             const bool moved = sel != last_sel || code != last_code;
@@ -204,6 +205,9 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
                     fail(name, "P" + std::to_string(sel) + " started at code " + std::to_string(code));
                 if (held_since >= 0 && sel != last_sel && sel != last_sel + 1)
                     fail(name, "cal_sel skipped a preamp");
+                if (held_since >= 0 && sel == last_sel && std::abs(code - last_code) != 1)
+                    fail(name, "P" + std::to_string(sel) + " stepped from " + std::to_string(last_code) +
+                                   " to " + std::to_string(code));
                 held_since = edges;
             }
             last_sel = sel;
