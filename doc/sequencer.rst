@@ -147,7 +147,7 @@ switches and the track_hold select the hold phase.
 Results
 -------
 
-Each bench below was run once by hand on commit e3ade21, from the project's root, in its
+Each bench below was run once by hand on commit 36a2257, from the project's root, in its
 default folder under ``build/sequencer/``. The slacks are in ns.
 
 ========================================  =====  ==========================
@@ -169,5 +169,6 @@ and 0.57 ns of setup slack at slow. The flow's steps took 201 s, most of it deta
 routing, and the whole bench about 4 minutes on two threads.
 
 With ``tests/faults/counter_wraps.patch`` applied to a copy, the code counter wraps at 0
-and 15 instead of stopping with the flag. sequencer_bench then prints failures = 9,
-because the nine cases in which some preamp saturates never finish their search.
+and 15 instead of stopping with the flag. sequencer_bench then prints failures = 113 (run by hand on a copy of 36a2257). The nine
+cases in which some preamp saturates never finish their search, and each wrap shows as a
+step of 15 codes.
