@@ -168,7 +168,7 @@ synchroniser's shift from one stage to the next. FINE has 0.41 ns of hold slack 
 and 0.57 ns of setup slack at slow. The flow's steps took 201 s, most of it detailed
 routing, and the whole bench about 4 minutes on two threads.
 
-With ``tests/faults/counter_wraps.patch`` applied to a copy, the code counter wraps at 0
-and 15 instead of stopping with the flag. sequencer_bench then prints failures = 113 (run by hand on a copy of 36a2257). The nine
-cases in which some preamp saturates never finish their search, and each wrap shows as a
-step of 15 codes.
+With ``tests/faults/counter_wraps.patch`` applied to a copy of 36a2257, the code counter
+wraps at 0 and 15 instead of stopping with the flag, and sequencer_bench prints
+failures = 113. The nine cases in which some preamp saturates never finish their search,
+and each wrap shows as a step of 15 codes.
