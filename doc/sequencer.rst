@@ -165,7 +165,7 @@ die of 38,255 µm² (36% utilisation). The kit has no falling-edge flip-flop, so
 register is a ``dfrbpq_1`` behind a clock inverter, and the tree builder copies those
 inverters to the leaves (80 of them). The worst hold path at both corners is the reset
 synchroniser's shift from one stage to the next. FINE has 0.41 ns of hold slack at fast
-and 0.57 ns of setup slack at slow. The flow's steps took 201 s, most of it detailed
+and 0.57 ns of setup slack at slow. The flow's steps took 204 s, most of it detailed
 routing, and the whole bench about 4 minutes on two threads.
 
 With ``tests/faults/counter_wraps.patch`` applied to a copy of 36a2257, the code counter
