@@ -2,11 +2,12 @@
 //
 // While TRIM_EN is high the sequencer selects tap pair k + 1 for each trimmed preamp Pk in
 // turn and searches its 4-bit DAC code from 8, keeping the lowest code that puts the
-// crossing at or above the tap, or stopping at 0 or 15 with a saturation flag. Each code is
-// held for one settling cycle and judged on the next sample, and every register runs on the
-// falling edge of CLK, where FINE of the sample taken 6 ns earlier is valid. After P7 the
-// frame is shifted out on TRIM_SO and TRIM_DONE rises. With TRIM_EN low the tester's TRIM
-// drives the DACs and the sequencer waits in reset.
+// crossing at or above the tap, or stopping at 0 or 15 with a saturation flag. Every
+// register runs on the falling edge of CLK. A code put on at the falling edge t is ignored
+// on the sample at t + 2 ns, which is still settling, and judged on the sample at t + 6 ns,
+// whose FINE is registered at t + 12 ns, where the next code goes on, so each code takes
+// three clocks. After P7 the frame is shifted out on TRIM_SO and TRIM_DONE rises. With
+// TRIM_EN low the tester's TRIM drives the DACs and the sequencer waits in reset.
 //
 // TRIM_SO changes on the falling edge of CLK, so a tester samples it on the rising edge half
 // a period later.
@@ -46,7 +47,7 @@ module trim_seq (
     // Search state
     logic [1:0]  state;
     logic [2:0]  preamp;
-    logic        settled;
+    logic [1:0]  code_age;
     logic        stepping;
     logic        down;
     logic [31:0] codes;
@@ -71,9 +72,9 @@ module trim_seq (
     // Search step
     // Going down, the first code that is not above is stepped back up by one and kept.
     // Going up, the first code that is above is kept. Codes 0 and 15 stop with the flag.
-    // Both outcomes are worked out from the state and registered on the settling edge, so
-    // that FINE, which arrives only 2 ns before the judging edge at slow, drives nothing but
-    // the final selection.
+    // Both outcomes are worked out from the state and registered on the two edges before
+    // the judging edge, so that FINE, which arrives only 2 ns before that edge at slow,
+    // drives nothing but the final selection.
     logic       stop_if_above, stop_if_below;
     logic       saturated_if_above, saturated_if_below;
     logic [3:0] code_if_above, code_if_below;
@@ -115,7 +116,7 @@ module trim_seq (
         if (!run_n) begin
             state      <= IDLE;
             preamp     <= 3'd0;
-            settled    <= 1'b0;
+            code_age   <= 2'd0;
             stepping   <= 1'b0;
             down       <= 1'b0;
             if_above_q <= 6'd0;
@@ -134,15 +135,17 @@ module trim_seq (
                     cal_en <= 1'b1;
                 end
 
+                // FINE at the first edge after a change belongs to a sample taken before
+                // it, and at the second edge to the settling sample, so both are ignored.
                 SEARCH: begin
-                    if (!settled) begin
-                        settled    <= 1'b1;
+                    if (code_age != 2'd2) begin
+                        code_age   <= code_age + 2'd1;
                         if_above_q <= {stop_if_above, saturated_if_above, code_if_above};
                         if_below_q <= {stop_if_below, saturated_if_below, code_if_below};
                     end else begin
                         codes[{preamp, 2'b00} +: 4] <= next_code;
                         flags[preamp] <= saturated;
-                        settled  <= 1'b0;
+                        code_age <= 2'd0;
                         stepping <= !stop;
                         down     <= going_down;
 

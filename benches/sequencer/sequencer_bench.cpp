@@ -19,7 +19,7 @@ constexpr int64_t HALF = PERIOD / 2;
 constexpr int64_t STEP = 100;
 constexpr int64_t FINE_DELAY = 3900;  // slow corner
 constexpr int64_t STROBE = 2300;      // end of hold, after the sampling edge
-constexpr int64_t TRACK = HALF;       // code and tap must be on from the start of track
+constexpr int64_t SETTLE = PERIOD;    // code and tap on before the sampling edge
 constexpr int PREAMPS = 8;
 constexpr int FRAME_BITS = 41;
 constexpr int SEARCH_CYCLES_MAX = 400;
@@ -93,14 +93,17 @@ private:
     }
 
     // FINE at the strobe of a sample. Only the observing comparator of the selected preamp
-    // is modelled, every other bit is noise. A sample whose tap or code moved between the
-    // start of its track and its strobe has not settled and decides at random.
+    // is modelled, every other bit is noise. The chain needs a whole clock to follow a new
+    // tap or code, so a sample taken less than one period after either moved gives the
+    // opposite of the settled decision. A sequencer that judges the settling sample then
+    // fails on every code, not just by chance.
     uint32_t decide(bool settled) {
         uint32_t word = noise();
-        if (!dut->cal_en || !settled) return word;
+        if (!dut->cal_en) return word;
         const int k = dut->cal_sel;
         const int code = (dut->dac_code >> (4 * k)) & 0xF;
-        const bool above = at_or_above(chain[k], code);
+        const bool settled_above = at_or_above(chain[k], code);
+        const bool above = settled ? settled_above : !settled_above;
         const bool bit = rising_fold(k) ? !above : above;
         const int comparator = 8 * (k % 4);
         word &= ~(1u << comparator);
@@ -117,7 +120,7 @@ private:
         // strobe the latches start to move, so FINE is not valid there.
         if (phase == STROBE) {
             dut->fine = noise();
-            decided = decide(last_change <= now - STROBE - TRACK);
+            decided = decide(last_change <= now - STROBE - SETTLE);
         }
         if (phase == FINE_DELAY) dut->fine = decided;
 
@@ -194,12 +197,12 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
         const int so = dut->trim_so;
         const int sel = dut->cal_sel;
 
-        // Every code is held two clocks, each preamp starts at code 8, and codes step by one
+        // Every code is held three clocks, each preamp starts at code 8, and codes step by one
         const int code = (dut->dac_code >> (4 * sel)) & 0xF;
         if (dut->cal_en) {
             const bool moved = sel != last_sel || code != last_code;
             if (held_since < 0 || moved) {
-                if (held_since >= 0 && edges - held_since != 2)
+                if (held_since >= 0 && edges - held_since != 3)
                     fail(name, "a code was held " + std::to_string(edges - held_since) + " clocks");
                 if ((held_since < 0 || sel != last_sel) && code != 8)
                     fail(name, "P" + std::to_string(sel) + " started at code " + std::to_string(code));
@@ -215,7 +218,8 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
         } else if (held_since >= 0 && search_over < 0) {
             search_over = edges;
             if (last_sel != 7) fail(name, "cal_en fell before P7");
-            if (edges - held_since != 2) fail(name, "P7's last code was held too long");
+            if (edges - held_since != 3)
+                fail(name, "P7's last code was held " + std::to_string(edges - held_since) + " clocks");
         }
 
         if (!start_seen) {
