@@ -53,10 +53,11 @@ crossing    codes judged        kept
 
 The search of a preamp ends at code 0 if the crossing is still above there, or at 15 if
 it is still not above, and that preamp's saturation flag is set. It judges 2 to 9 codes a
-preamp. Once a preamp stops, the next one's select and code 8 go on at the same edge.
-After P7 stops, cal_en drops and the input path returns to INP and INN, while the search
-codes stay on the DACs as long as TRIM_EN is high. A whole trim takes between 77 and 189
-clocks (0.3 to 0.8 µs).
+preamp at 3 clocks a code, so a preamp takes 6 to 27 clocks. Once a preamp stops, the next
+one's select and code 8 go on at the same edge. After P7 stops, cal_en drops and the input
+path returns to INP and INN, while the search codes stay on the DACs as long as TRIM_EN is
+high. A whole trim, from TRIM_EN rising to TRIM_DONE, takes between 93 and 261 clocks
+(0.4 to 1.0 µs).
 
 Timing
 ------
@@ -65,23 +66,32 @@ Every register is clocked on the falling edge of CLK. FINE of a sample is out 3.
 its sampling edge at tt and 3.9 ns at slow, and it cannot change before the next strobe,
 6.3 ns after that edge. The falling edge 6 ns after the sampling edge therefore catches
 it with about 2 ns of setup and 0.3 ns of hold, and we change the code on that same edge.
-A code is held for one settling cycle and judged on the sample after it, so each code
-takes two clocks. For a code put on at the falling edge t:
 
-===========  ============================================================================
-time         event
-===========  ============================================================================
-t            code (and for a new preamp, cal_sel) goes on as the track phase starts
-t + 2 ns     rising edge: the sample that judges the code is taken
-t + 4 ns     falling edge: FINE of the sample taken before the code changed is ignored
-t + 5.9 ns   FINE of the judged sample is out (slow)
-t + 8 ns     falling edge: FINE is registered and the next code goes on
-t + 8.3 ns   earliest change of FINE, at the next strobe
-===========  ============================================================================
+A code put on at a falling edge has only the track phase before the next rising edge, so
+the sample taken there has not settled to the new code. We ignore that settling sample
+and judge the code on the sample after it, 6 ns after the change, whose FINE is
+registered 12 ns after the change. Each code therefore takes three clocks. The same holds
+for the first code of every preamp, where cal_sel (and for P0, cal_en) changes together
+with the code and the new tap gets the whole settling cycle to reach the hold nodes. For
+a code put on at the falling edge t:
 
-FINE reaches the registers through a short path only. Both outcomes of a judgement are
-worked out from the state and registered on the settling edge at t + 4 ns, and the FINE
-bit just selects between them.
+============  ==========================================================================
+time          event
+============  ==========================================================================
+t             code, and for a new preamp cal_sel, goes on as the track phase starts
+t + 2 ns      settling sample, whose decision is never used
+t + 4 ns      FINE of the sample taken before t is ignored
+t + 6 ns      the sample that judges the code is taken
+t + 8 ns      FINE of the settling sample is ignored
+t + 9.9 ns    FINE of the judged sample is out (slow)
+t + 12 ns     FINE is registered and the next code goes on
+t + 12.3 ns   earliest change of FINE, at the next strobe
+============  ==========================================================================
+
+The events at t + 4, t + 8 and t + 12 ns are falling edges of CLK, and the samples are
+taken on rising edges. FINE reaches the registers through a short path only. Both outcomes
+of a judgement are worked out from the state and registered on the two ignored edges, and
+the FINE bit just selects between them at t + 12 ns.
 
 Frame
 -----
@@ -110,12 +120,13 @@ figures as ``name = number`` lines. They work in ``$SIGNOFF_DIR``, or by hand in
 ``benches/sequencer/sequencer_bench.cpp`` around the RTL in Verilator. Its model gives
 each preamp an offset and a trim step, and FINE of a sample comes from the code on
 dac_code and the selected tap at the slow corner's 3.9 ns. At the next strobe FINE turns
-to noise, and a sample whose code or tap moved between the start of its track phase and
-its strobe decides at random. Only the observing comparator carries a decision, and the
-other 31 bits are noise. The bench counts every check that fails. It checks:
+to noise. A sample taken less than one period after its code or tap moved gives the
+opposite of the settled decision, so a sequencer that judges the settling sample gets
+every code wrong. Only the observing comparator carries a decision, and the other 31 bits
+are noise. The bench counts every check that fails. It checks:
 
 - the codes on the DACs and in the frame against the search rule, and the flags,
-- that each preamp starts at code 8, steps by one code and holds each code two clocks,
+- that each preamp starts at code 8, steps by one code and holds each code three clocks,
 - that no output moves on a rising edge,
 - the frame's timing, and normal mode before and after each trim.
 
@@ -147,7 +158,7 @@ switches and the track_hold select the hold phase.
 Results
 -------
 
-Each bench below was run once by hand on commit 36a2257, from the project's root, in its
+Each bench below was run once by hand on commit 89724b1, from the project's root, in its
 default folder under ``build/sequencer/``. The slacks are in ns.
 
 ========================================  =====  ==========================
@@ -156,19 +167,26 @@ figure                                    limit  result
 sequencer_bench.failures                  0      0 (12 cases)
 sequencer_reset.unknown_outputs           0      0 (3 checks)
 sequencer_flow.route_violations           0      0
-sequencer_flow.slack_slow_ns              ≥ 0    0.210 (hold; setup 0.566)
-sequencer_flow.slack_fast_ns              ≥ 0    0.057 (hold; setup 1.382)
+sequencer_flow.slack_slow_ns              ≥ 0    0.236 (hold; setup 0.552)
+sequencer_flow.slack_fast_ns              ≥ 0    0.070 (hold; setup 1.391)
 ========================================  =====  ==========================
 
-The routed block has 72 registers and 579 cells without fill, 9,130 µm² of cells in a
-die of 38,255 µm² (36% utilisation). The kit has no falling-edge flip-flop, so every
+The routed block has 73 registers and 558 cells without fill, 9,025 µm² of cells in a
+die of 38,748 µm² (35% utilisation). The kit has no falling-edge flip-flop, so every
 register is a ``dfrbpq_1`` behind a clock inverter, and the tree builder copies those
 inverters to the leaves (80 of them). The worst hold path at both corners is the reset
-synchroniser's shift from one stage to the next. FINE has 0.41 ns of hold slack at fast
-and 0.57 ns of setup slack at slow. The flow's steps took 204 s, most of it detailed
-routing, and the whole bench about 4 minutes on two threads.
+synchroniser's shift from one stage to the next. FINE has 0.40 ns of hold slack at fast
+and 0.55 ns of setup slack at slow, from OpenSTA on the final database with its SPEF. The
+flow's steps took 197 s, most of it detailed routing, and the whole bench about 4 minutes
+on two threads.
 
-With ``tests/faults/counter_wraps.patch`` applied to a copy of 36a2257, the code counter
-wraps at 0 and 15 instead of stopping with the flag, and sequencer_bench prints
-failures = 113. The nine cases in which some preamp saturates never finish their search,
-and each wrap shows as a step of 15 codes.
+With ``tests/faults/counter_wraps.patch`` applied to a copy of 89724b1 (it applies with
+an offset of one line), the code counter wraps at 0 and 15 instead of stopping with the
+flag, and sequencer_bench prints failures = 77. The nine cases in which some preamp
+saturates never finish their search, and each wrap shows as a step of 15 codes.
+
+The RTL of 36a2257, which judged each code on its settling sample, prints failures = 1074
+on the bench of 89724b1. Most of these are codes held two clocks, but 35 codes on the
+DACs and 31 flags are wrong as well. A variant that holds each code three clocks but
+selects on the settling sample's FINE fails on the codes and flags alone (264 failures),
+so the chain model catches that mistake without the hold check.
