@@ -1,0 +1,141 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hoofold import model
+from hoofold.model import ParameterError
+
+CASES = Path(__file__).parent / "cases"
+LSB = 12.5
+IDEAL = -400 + LSB * np.arange(1, 64)
+NO_PREAMP, NO_COMPARATOR, MIDDLE = np.zeros(10), np.zeros(32), [8] * 8
+
+
+@pytest.fixture(scope="module")
+def ideal():
+    return model.ideal_parameters()
+
+
+def preamp(name, offset):
+    offsets = np.zeros(10)
+    offsets[["E0", "P0", "P1", "P2", "P3", "P4", "P5", "P6", "P7", "E1"].index(name)] = offset
+    return offsets
+
+
+def test_ideal_converter_gives_the_ideal_transitions(ideal):
+    levels = model.transitions_mv(ideal, NO_PREAMP, NO_COMPARATOR, MIDDLE)
+    assert np.max(np.abs(levels - IDEAL)) < 1e-6
+
+
+def test_tanh_folders_with_their_own_ring_keep_the_folder_nodes(ideal):
+    levels = model.transitions_mv(model.ideal_parameters("tanh"), NO_PREAMP, NO_COMPARATOR, MIDDLE)
+    nodes = np.arange(4, 64, 8) - 1
+    assert np.max(np.abs(levels[nodes] - IDEAL[nodes])) < 0.01
+    assert np.max(np.abs(levels - IDEAL)) > 0.5
+
+
+def test_ideal_converter_is_quantization_limited(ideal):
+    samples, cycles, amplitude = 2048, 1021, 400 * 10 ** (-0.5 / 20)
+    codes = model.sine_record(ideal, samples, cycles, amplitude)
+    times = np.arange(samples) / 250e6
+    held = amplitude * np.sin(2 * np.pi * cycles * 250e6 / samples * times + 0.3)
+    quantized = np.clip(np.floor((held + 400) / LSB), 0, 63).astype(int)
+    assert np.array_equal(codes, quantized)
+    expected, _ = model.spectrum(quantized, cycles)
+    sndr, _ = model.spectrum(codes, cycles)
+    assert abs(sndr - expected) < 0.1
+    assert abs(sndr - (6.02 * 6 + 1.76 - 0.5)) < 1.0
+
+
+@pytest.mark.parametrize("offset", [4.0, -3.0])
+def test_a_preamp_offset_moves_its_transitions_by_the_ring_weights(ideal, offset):
+    moved = model.transitions_mv(ideal, preamp("P1", offset), NO_COMPARATOR, MIDDLE) - IDEAL
+    expected = np.zeros(63)
+    for m in range(1, 9):
+        expected[4 + m - 1] = offset * m / 8
+    for m in range(8):
+        expected[12 + m - 1] = offset * (1 - m / 8)
+    assert np.max(np.abs(moved - expected)) < 1e-3
+
+
+def test_an_edge_preamp_offset_reaches_the_first_three_transitions(ideal):
+    moved = model.transitions_mv(ideal, preamp("E0", 8.0), NO_COMPARATOR, MIDDLE) - IDEAL
+    assert moved[:3] == pytest.approx([3.0, 2.0, 1.0], abs=1e-3)
+    assert np.max(np.abs(moved[3:])) < 1e-3
+
+
+def test_a_comparator_offset_moves_its_two_transitions_against_the_slope(ideal):
+    offsets = NO_COMPARATOR.copy()
+    offsets[0] = 6.0
+    moved = model.transitions_mv(ideal, NO_PREAMP, offsets, MIDDLE) - IDEAL
+    # comparator 0 sits on F0, 2 mV of ring per mV of input, rising at P0 and falling at P4
+    assert moved[4 - 1] == pytest.approx(3.0, abs=1e-3)
+    assert moved[36 - 1] == pytest.approx(-3.0, abs=1e-3)
+    moved[[3, 35]] = 0
+    assert np.max(np.abs(moved)) < 1e-3
+
+
+def test_trim_leaves_each_crossing_less_than_a_step_above_its_tap(ideal):
+    step = 2.5
+    offsets = np.zeros(10)
+    offsets[1:9] = [-13.3, -7.1, -2.6, -0.4, 0.9, 3.2, 6.05, 11.6]
+    comparators = NO_COMPARATOR.copy()
+    comparators[[0, 8]] = [3.0, -2.0]
+    codes, flags = model.search(ideal, offsets, comparators)
+    levels = model.transitions_mv(ideal, offsets, comparators, codes)
+    residual = levels[np.arange(4, 64, 8) - 1] - IDEAL[np.arange(4, 64, 8) - 1]
+    seen = offsets[1:9] + np.array([1.5, -1.0, 0, 0, -1.5, 1.0, 0, 0])
+    assert not flags.any()
+    assert np.all(residual >= 0) and np.all(residual < step)
+    assert residual == pytest.approx(np.mod(seen, step), abs=1e-3)
+    assert list(codes) == list(8 - np.floor(seen / step).astype(int))
+
+
+def test_trim_saturates_at_both_ends(ideal):
+    offsets = np.zeros(10)
+    offsets[[1, 2]] = [-30.0, 25.0]
+    codes, flags = model.search(ideal, offsets, NO_COMPARATOR)
+    assert list(codes[:2]) == [15, 0] and list(flags[:2]) == [1, 1]
+    assert not flags[2:].any()
+
+
+def test_ring_weights_follow_the_resistor_grading():
+    lengths = np.ones(32)
+    lengths[0:8] = [3, 1, 1, 1, 1, 1, 1, 1]
+    weights = model.ring_weights_from_lengths(lengths)
+    assert weights[:8] == pytest.approx([0, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9])
+    assert weights[8:16] == pytest.approx(np.arange(8) / 8)
+
+
+def test_yield_is_whole_without_mismatch_and_falls_with_it(ideal):
+    assert model.linearity_yield(ideal, draws=5)[0] == 100
+    noisy = dict(ideal, comparator_sigma_mv=20.0)
+    assert model.linearity_yield(noisy, draws=5)[0] == 0
+
+
+def test_parameter_file_round_trip(ideal, tmp_path):
+    model.save(ideal, tmp_path / "parameters.json")
+    loaded = model.load(tmp_path / "parameters.json")
+    assert np.array_equal(loaded["folder_mv"], ideal["folder_mv"])
+
+
+def test_missing_parameter_file_fails():
+    with pytest.raises(ParameterError, match="no_such_file.json"):
+        model.load(CASES / "no_such_file.json")
+
+
+def test_garbled_parameter_file_fails():
+    with pytest.raises(ParameterError, match="model_garbled.json.*not valid JSON"):
+        model.load(CASES / "model_garbled.json")
+
+
+def test_incomplete_parameter_file_names_the_missing_key():
+    with pytest.raises(ParameterError, match="model_incomplete.json.*missing key 'grid_mv'"):
+        model.load(CASES / "model_incomplete.json")
+
+
+def test_short_curve_fails(ideal):
+    broken = dict(ideal, folder_mv=np.asarray(ideal["folder_mv"])[:3])
+    with pytest.raises(ParameterError, match="folder_mv"):
+        model.check(broken)
