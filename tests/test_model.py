@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from hoofold import model
-from hoofold.model import ParameterError
+from hoofold.model import ParameterError, runs
+from hoofold.spice import SpiceError
 
 CASES = Path(__file__).parent / "cases"
 LSB = 12.5
@@ -139,3 +140,50 @@ def test_short_curve_fails(ideal):
     broken = dict(ideal, folder_mv=np.asarray(ideal["folder_mv"])[:3])
     with pytest.raises(ParameterError, match="folder_mv"):
         model.check(broken)
+
+
+def chain_log(at_eight, step):
+    lines = []
+    for k, offset in enumerate(at_eight):
+        for code in range(16):
+            lines.append(f"chain_{k}_code{code}_mv = {offset + step * (code - 8) + (0.5 if code >= 8 else 0)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_chain_run_gives_the_spread_and_the_shift_per_code():
+    at_eight = np.array([1.0, -1.0] * 8) + 2.0
+    found = runs.chain_offsets(chain_log(at_eight, 3.0))
+    assert found["chain_sigma_mv"] == pytest.approx(np.std(at_eight, ddof=1))
+    assert found["trim_step_mv"] == pytest.approx(3.5)
+    assert found["trim_shift_mv"][0] == pytest.approx(-24.5)
+    assert found["trim_shift_mv"][15] == pytest.approx(21.0)
+
+
+def test_chain_run_with_a_missing_figure_fails():
+    text = chain_log(np.zeros(16), 3.0).replace("chain_5_code11_mv", "chain_5_codeXX_mv")
+    with pytest.raises(SpiceError, match="chain_5_code11_mv"):
+        runs.chain_offsets(text)
+
+
+def test_comparator_offset_at_the_end_of_the_bisection_fails():
+    text = "\n".join(f"comparator_{k}_mv = {63.875 if k == 3 else 1.0}" for k in range(16))
+    with pytest.raises(SpiceError, match="end of the bisection"):
+        runs.comparator_offsets(text)
+
+
+def test_ring_lengths_are_read_in_tap_order(tmp_path):
+    lengths = 20 + np.arange(32) * 0.5
+    lines = [".subckt interp_ring " + " ".join(f"TP{i}" for i in range(32)) + " " + " ".join(f"TN{i}" for i in range(32)) + " VSS"]
+    for i in reversed(range(32)):
+        right = f"TP{i + 1}" if i < 31 else "TN0"
+        lines.append(f"XRTP{i} TP{i} {right} VSS rsil w=1e-6 l={lengths[i]:.2f}e-6 m=1 b=0")
+        lines.append(f"XRTN{i} TN{i} {'TN%d' % (i + 1) if i < 31 else 'TP0'} VSS rsil w=1e-6 l=99e-6 m=1 b=0")
+    lines.append(".ends")
+    (tmp_path / "ring.spice").write_text("\n".join(lines) + "\n")
+    assert runs.ring_lengths(tmp_path / "ring.spice") == pytest.approx(lengths * 1e-6)
+
+
+def test_ring_with_a_resistor_short_fails(tmp_path):
+    (tmp_path / "ring.spice").write_text(".subckt interp_ring TP0 TP1 VSS\nXR0 TP0 TP1 VSS rsil w=1e-6 l=20e-6\n.ends\n")
+    with pytest.raises(SpiceError, match="32 resistors"):
+        runs.ring_lengths(tmp_path / "ring.spice")

@@ -1,4 +1,4 @@
-Preamp chains at code 8, 16 separate instances for their offset spread
+Preamp chains, 16 separate instances, for the offset spread at code 8 and the crossing at every code
 
 * every chain on a tap pair of zero difference, 60 ohm a side
 vta ta_s 0 0.85

@@ -14,7 +14,7 @@ from . import converter, parameters as parameter_file, runs as block_runs
 from .parameters import ParameterError
 
 YIELD_DRAWS, YIELD_SEED = 200, 1
-SPECTRUM_DRAWS, SPECTRUM_SAMPLES, SPECTRUM_CYCLES = 20, 2048, 1021
+SPECTRUM_DRAWS, SPECTRUM_SAMPLES, SPECTRUM_CYCLES = 100, 2048, 1021
 SPECTRUM_AMPLITUDE_MV = 400 * 10 ** (-0.5 / 20)
 
 # The power bench's sine: bin 31 of 64 at 250 MS/s, 0.4 V peak differential from t = 0, and

@@ -1,0 +1,234 @@
+Converter model
+===============
+
+The model in ``hoofold/model`` computes what the converter decides for a held input, using the
+converter's own equations and parameters taken from block runs at one corner. It is what the
+linearity, SNDR and SFDR rows of the specification are judged on, because records of 200
+mismatch draws or thousands of samples are far too long for transistor runs. The model bench
+runs as ``python3 -m hoofold.model --corner slow --seed 1`` (under signoff it takes the corner,
+seed, header and netlist from signoff), writes ``parameters.json`` in its run folder and prints
+every parameter and figure in its log.
+
+Equations
+---------
+
+All levels are differential and input-referred, in mV. One LSB is 12.5 mV, and transition
+*j* (1 to 63) ideally lies at −400 + 12.5\ *j* mV.
+
+**Hold.** A sine of amplitude *A* and angular frequency ω, sampled at *t*\ :sub:`n`, is held as
+
+    *x*\ :sub:`n` = *A* / √(1 + (ωτ)²) · sin(ω\ *t*\ :sub:`n` + φ − atan ωτ)
+
+which is the track phase taken as a first-order low pass of time constant τ. The hold's
+distortion follows as a static cubic, *y* = *x* − *a*\ :sub:`3`\ *x*\ ³ with
+*a*\ :sub:`3` = 4 · 10\ :sup:`HD3/20` / *A*\ :sub:`m`\ ², where *A*\ :sub:`m` is the held
+amplitude at which HD3 was measured. Only the magnitude of HD3 is measured, so we take the
+cubic as compressive.
+
+**Settling.** The comparators see each sample with part of the step from the previous one
+still left. For a step Δ = *y*\ :sub:`n` − *y*\ :sub:`n−1`, the sample is moved back towards
+the previous one by *r* · min(1, \|Δ\| / Δ\ :sub:`0`), where *r* and Δ\ :sub:`0` are the
+residue and the step size of the step run from the same side (from below or from above). How
+the residue scales below the measured step is our assumption, not a run.
+
+**Folders.** Each folder output *F*\ :sub:`f`\ (*v*) is the curve of the front at code 8 with
+no mismatch, read from a slow sweep of the whole front. A pair's offset δ and its trim shift
+*T*\ (*c*) move only the part of its folder's curve nearest its own tap:
+
+    *F*\ :sub:`f`\ (*v*) = *F*\ :sub:`f`\ :sup:`0`\ (*v* − δ\ :sub:`p` − *T*\ (*c*\ :sub:`p`))
+
+where *p* is the pair of folder *f* whose tap lies nearest *v*. The folder's other pairs lie
+400 mV away and are fully switched there, which is what makes the shift local. Pairs are E0,
+P0 to P7 and E1 on tap pairs 0 to 9 (−450 + 100\ *p* mV), with F0 = {P0, P4, E1},
+F1 = {P1, P5}, F2 = {P2, P6} and F3 = {E0, P3, P7}. *T*\ (8) = 0, and E0 and E1 are not
+trimmed.
+
+**Ring.** The comparator inputs draw no DC current, so every tap of a segment is a plain
+divider between its two folder nodes:
+
+    *D*\ :sub:`i`\ (*v*) = (1 − *w*\ :sub:`i`) *F*\ :sub:`f`\ (*v*) + *w*\ :sub:`i` *F*\ :sub:`f+1`\ (*v*),
+    *f* = ⌊*i*/8⌋, *F*\ :sub:`4` = −*F*\ :sub:`0`
+
+and *w*\ :sub:`i` is the share of the segment's resistance between node 8\ *f* and tap *i*,
+from the rsil lengths of ``cells/interp_ring.sch``.
+
+**Comparators.** FINE[*i*] is 1 when *D*\ :sub:`i`\ (*v*) > *c*\ :sub:`i` + *n*, where
+*c*\ :sub:`i` is the comparator's offset at its input (positive means it needs a positive ring
+difference to flip) and *n* is its noise. Transition *j* is the root of
+*D*\ :sub:`i`\ (*v*) = *c*\ :sub:`i` nearest its ideal place, with *i* = (*j* + 28) mod 32. The
+read channel's encoder (``hoofold/encoder.py``) turns the 32 bits and the coarse bit into the
+code. The coarse bit is taken as *v* > 0, which is exact for any coarse offset below 200 mV.
+
+**Trim.** For each of P0 to P7 the model runs the sequencer's search on the comparator at the
+folder node: start at code 8, with the tap held, keep the lowest code that puts the crossing at
+or above the tap, and stop at 0 or 15 with a flag. Each decision carries the comparator's noise.
+The crossing then lies between the tap and one step above it, and the comparator's own offset at
+the node is trimmed out together with the preamp's.
+
+**Mismatch draws.** A draw takes the ten pair offsets and the 32 comparator offsets from
+normal distributions with the sigmas below. The yield uses 200 draws from a fixed seed, and DNL
+and INL after trim must stay within ±0.5 LSB, INL against the least-squares line through the 63
+transitions. SNDR and SFDR come from a coherent record of 2,048 samples with 1,021 cycles
+(124.6 MHz at 250 MS/s) at −0.5 dBFS, converted for each of the first 100 draws with its own
+trim, noise and hold. The bench prints the median and the worst of the 100.
+
+Parameters and the runs behind them
+-----------------------------------
+
+The eight decks in ``benches/model/`` run side by side (three ngspice processes under signoff).
+The three offset decks load the kit's mismatch models when the sample has a seed. The other five
+get the same header with the mismatch sections swapped for the plain ones, so their curves and
+time constants are nominal.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 26 36
+
+   * - parameter
+     - slow, seed 1
+     - deck
+     - how
+   * - folder curves *F*\ :sub:`f`
+     - static INL 0.185 LSB
+     - ``front_curves.sp``
+     - whole front with comparator input loads, code 8, swept from −480 to +480 mV and back at
+       2 mV/ns with the clock stopped in track, both passes averaged
+   * - ring weights *w*\ :sub:`i`
+     - 0.42 mV worst
+     - ``interp_ring`` netlist
+     - rsil lengths, checked against the 28 interpolated taps of the same sweep (worst error in
+       ring difference)
+   * - chain offset sigma
+     - 4.42 mV
+     - ``chain_offsets.sp``
+     - 16 separate preamp1, trim_preamp and folder-pair chains, DC sweep at code 8
+   * - trim shift *T*\ (*c*)
+     - step 3.45 mV (7 to 8), −31.95 to +28.50 mV
+     - ``chain_offsets.sp``
+     - the same 16 chains swept at every code, mean move against code 8
+   * - edge offset sigma
+     - 3.39 mV
+     - ``edge_offsets.sp``
+     - 16 separate preamp1_edge, trim_preamp (code 8) and folder-pair chains
+   * - comparator offset sigma
+     - 5.45 mV
+     - ``comparator_offsets.sp``
+     - 16 separate comparators, bisection over ±64 mV in nine steps, third strobe read
+   * - comparator noise
+     - 0.31 mV rms
+     - ``comparator_noise.sp``
+     - .noise of the input stage over the integration window, an estimate because ngspice
+       has no periodic noise analysis
+   * - hold time constant τ
+     - 73.9 ps (57.9 to 103.7)
+     - ``hold_tau.sp``
+     - 63% point of 4 mV steps in track at five levels, mean of both hold nodes
+   * - hold HD3
+     - −41.2 dBc at 388 mV
+     - ``hold_hd3.sp``
+     - 13 held samples of a 115.4 MHz full-scale sine (6 cycles), plain DFT
+   * - settling residue
+     - 2.10 mV after 156 mV from below, 0.87 mV after 644 mV from above
+     - ``chain_step.sp``
+     - step onto the P1 crossing, error at the strobe over the ring slope
+
+The folder, ring and hold figures are from the schematic cells. Under signoff every deck gets
+the drawn trim_preamp's extraction from ``$SIGNOFF_NETLIST``, and run by hand they use
+``build/extracted`` when ``make extract`` has written it. The runs above had no extraction, so
+they are schematic throughout.
+
+Two decks are shortened copies of block benches, and each gives up something for its speed.
+``hold_hd3.sp`` converts 13 samples at 115.4 MHz instead of 25 at 120 MHz, which halves its
+time (295 s of CPU at slow) but measures HD3 at a 4% lower frequency. It also runs with
+``rshunt=1e9``, because the block bench has no operating point at slow
+(``doc/notes/model-hold-hd3-operating-point.md``). ``hold_tau.sp`` keeps only the tracking copy
+of the hold (65 s), so it gives the small-signal time constant and not the clocked copy's residue
+after a 100 mV step. The whole bench took 909 s of CPU at slow, seed 1, of which the comparator
+offsets took 329 s and the hold distortion 295 s.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - slow, seed 1
+     - slow, seed 2
+     - slow, seed 1, with the planted fault
+   * - linearity_yield_pct (min 99)
+     - 2
+     - FILL
+     - FILL
+   * - worst DNL and INL over the 200 draws (LSB)
+     - −1.15 and +1.04 (endpoint INL −1.57)
+     - FILL
+     - FILL
+   * - sndr_db, median of 100 draws (min 34)
+     - 34.40 (worst 32.53)
+     - FILL
+     - FILL
+   * - sfdr_db, median of 100 draws (stretch, min 45)
+     - 42.61 (worst 35.92)
+     - FILL
+     - FILL
+   * - SNDR and SFDR without mismatch
+     - 36.48 and 46.52
+     - FILL
+     - FILL
+
+Seed 1 is run ``build/model/slow-s1`` (``python3 -m hoofold.model --corner slow --seed 1
+--jobs 1``). Its spectrum figures were taken again from that run's parameter file with
+``--parameters`` after the spectrum went from 20 to 100 draws, because the median of 20 moved
+by 0.5 dB between two runs with almost the same parameters.
+
+With no mismatch the model's static error at slow is DNL +0.141 and INL +0.185 LSB after trim
+(0.157 and 0.179 LSB at code 8), against DNL +0.149/−0.068 and INL +0.159/−0.162 LSB from
+``front_static.sp``. The difference of about 0.02 LSB comes from the model's linear
+interpolation between sweep points about 8 mV apart and from averaging the two passes at equal
+input rather than averaging their crossings.
+
+The planted fault ``tests/faults/comparator_input_width.patch`` draws the comparator's input
+pair at a tenth of its width. A quarter of the width was tried first and raised the comparator
+sigma only from 5.45 to 6.90 mV at slow, seed 1, because most of the comparator's offset is the
+latch's. The model's SNDR then fell to about 34.0 dB, too close to the limit to fail in every
+sample.
+
+Comparison with the error budget
+--------------------------------
+
+``doc/error_budget.rst`` bounds the yield at slow below 1% for this cut, and the model gives
+2% for seed 1. Both agree that the comparator decides the row: with every other term at its
+slow value, the model's yield is 100% with no comparator offset, 100% at 1.8 mV at the
+comparator (0.9 mV at the input for a slope of 2.0 V/V), 81.5% at 3.0 mV and 2% at the
+measured 5.45 mV (the same 200 draws each time, from the seed 1 parameters).
+
+The model is less pessimistic than the budget's table. The table adds the worst static ring
+error to every transition and gives about 85% for the 0.9 mV comparator, where the model, which
+uses each transition's own static error and its own local ring slope, passes all 200 draws.
+The model also carries the edge preamps through the folder curves, with a sigma of 3.39 mV at
+slow from its own run against the budget's 2.39 mV at tt. Two terms of the budget are not in
+the model: the strobe kick on the ring (±0.31 LSB at slow in ``ring_strobe_kick.sp``), which
+is systematic and would take up most of the margin of the 0.9 mV case, and the rsil mismatch of
+the ring (about 0.1 mV). The settling residue enters the SNDR only, because the yield is a
+static figure.
+
+What the model leaves out
+-------------------------
+
+The model does not carry the strobe kick, the rsil and ladder mismatch, kT/C noise, the
+calibration path's own held error in trim mode (``hold_trim_mode`` in ``signoff/pending``), or
+any variation of the trim step from preamp to preamp. Its comparator noise is a .noise estimate,
+and its hold distortion is a static cubic of the magnitude measured at 115 MHz.
+
+Power bench record at tt
+------------------------
+
+``python3 -m hoofold.model power PARAMETERS --codes 9 7 8 8 8 8 8 8`` prints the model's SNDR
+and SFDR for the power bench's sine (bin 31 of 64 at 250 MS/s, 0.4 V peak, samples from the
+first clock edge after the 12 settling cycles plus the 0.22 ns sampling delay), without
+mismatch. PARAMETERS is the parameter file of a tt run without a seed, in which every offset
+sigma comes out as zero.
+
+FILL_TT
