@@ -187,3 +187,26 @@ def test_ring_with_a_resistor_short_fails(tmp_path):
     (tmp_path / "ring.spice").write_text(".subckt interp_ring TP0 TP1 VSS\nXR0 TP0 TP1 VSS rsil w=1e-6 l=20e-6\n.ends\n")
     with pytest.raises(SpiceError, match="32 resistors"):
         runs.ring_lengths(tmp_path / "ring.spice")
+
+
+@pytest.mark.parametrize("cubic", [2e-7, -2e-7])
+def test_hold_run_gives_the_sign_of_the_third_order_term(cubic):
+    index = np.arange(13)
+    for phase in (0.0, 0.7, 2.9):
+        held = 390 * np.sin(2 * np.pi * 6 * index / 13 + phase)
+        held = held + cubic * held ** 3
+        parts = [np.sum(held * np.cos(2 * np.pi * 6 * index / 13)), np.sum(held * np.sin(2 * np.pi * 6 * index / 13)),
+                 np.sum(held * np.cos(2 * np.pi * 5 * index / 13)), np.sum(held * np.sin(2 * np.pi * 5 * index / 13))]
+        assert runs.cubic_sign(*parts) == np.sign(cubic)
+
+
+def test_model_hold_distortion_has_the_measured_size_and_sign(ideal):
+    for sign in (1.0, -1.0):
+        parameters = dict(ideal, hold_hd3_dbc=-40.0, hold_hd3_amplitude_mv=380.0, hold_cubic_sign=sign)
+        times = np.arange(64) / 250e6
+        held = model.held_sine(parameters, 380.0, 31 * 250e6 / 64, times)
+        spectrum = np.fft.rfft(held)
+        third = spectrum[(3 * 31) % 64 if (3 * 31) % 64 <= 32 else 64 - (3 * 31) % 64]
+        assert 20 * np.log10(abs(third) / abs(spectrum[31])) == pytest.approx(-40.0, abs=0.1)
+        grown = model.converter.distort(parameters, np.array([300.0]))[0] - 300.0
+        assert np.sign(grown) == sign

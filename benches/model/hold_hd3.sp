@@ -86,6 +86,12 @@ let hd3_dbc = 20 * log10(sqrt(third_re^2 + third_im^2) / fundamental)
 echo "amplitude_mv = $&amplitude_mv"
 echo "hd2_dbc = $&hd2_dbc"
 echo "hd3_dbc = $&hd3_dbc"
+
+* the parts of both bins give the sign of the third-order term
+echo "fundamental_re = $&fundamental_re"
+echo "fundamental_im = $&fundamental_im"
+echo "third_re = $&third_re"
+echo "third_im = $&third_im"
 quit
 .endc
 .end

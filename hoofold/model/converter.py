@@ -168,9 +168,8 @@ def ring_slopes(parameters):
 
 def held_sine(parameters, amplitude_mv, frequency_hz, times_s, phase=0.0):
     """Held differential samples of a sine taken at the given instants: the track phase is a
-    first-order low pass of time constant tau, then a static third-order term sized from the hold's
-    HD3 at the amplitude it was measured at. The sign of that term is not measured, and we take it
-    as compressive."""
+    first-order low pass of time constant tau, then a static third-order term sized and signed
+    from the hold's HD3 at the amplitude it was measured at."""
     omega = 2 * np.pi * frequency_hz
     tau = float(parameters["hold_tau_ps"]) * 1e-12
     gain = 1 / np.sqrt(1 + (omega * tau) ** 2)
@@ -179,8 +178,12 @@ def held_sine(parameters, amplitude_mv, frequency_hz, times_s, phase=0.0):
 
 
 def distort(parameters, held_mv):
-    third = 4 * 10 ** (float(parameters["hold_hd3_dbc"]) / 20) / float(parameters["hold_hd3_amplitude_mv"]) ** 2
-    return held_mv - third * held_mv ** 3
+    """y = x + s a x^3. The cubic also moves the fundamental by 3 s a A^2 / 4, so a is solved from
+    HD3 against the fundamental as measured."""
+    sign = float(parameters["hold_cubic_sign"])
+    ratio = 10 ** (float(parameters["hold_hd3_dbc"]) / 20)
+    third = 4 * ratio / (1 - 3 * sign * ratio) / float(parameters["hold_hd3_amplitude_mv"]) ** 2
+    return held_mv + sign * third * held_mv ** 3
 
 
 def settle(parameters, held_mv, previous_mv=None):

@@ -39,6 +39,7 @@ REQUIRED = {
     "hold_tau_ps": ("number", None),
     "hold_hd3_dbc": ("number", None),
     "hold_hd3_amplitude_mv": ("number", None),
+    "hold_cubic_sign": ("number", None),
     "settling_from_low_mv": ("number", None),
     "settling_from_high_mv": ("number", None),
     "settling_step_low_mv": ("number", None),
@@ -89,6 +90,8 @@ def check(parameters, source="parameters"):
                 "settling_from_low_mv", "settling_from_high_mv"):
         if parameters[key] < 0:
             raise ParameterError(f"{source}: {key!r} must not be negative")
+    if parameters["hold_cubic_sign"] not in (-1, 1):
+        raise ParameterError(f"{source}: 'hold_cubic_sign' must be 1 or -1")
     for key in ("hold_hd3_amplitude_mv", "settling_step_low_mv", "settling_step_high_mv"):
         if parameters[key] <= 0:
             raise ParameterError(f"{source}: {key!r} must be positive")
@@ -153,7 +156,7 @@ def ideal_parameters(shape="straight", corner="ideal"):
         "ring_weights": ring_weights_from_lengths(np.ones(COMPARATORS)),
         "chain_sigma_mv": 0.0, "edge_sigma_mv": 0.0, "comparator_sigma_mv": 0.0,
         "trim_shift_mv": 2.5 * (np.arange(CODES) - 8.0), "comparator_noise_mv": 0.0,
-        "hold_tau_ps": 0.0, "hold_hd3_dbc": -300.0, "hold_hd3_amplitude_mv": 400.0,
+        "hold_tau_ps": 0.0, "hold_hd3_dbc": -300.0, "hold_hd3_amplitude_mv": 400.0, "hold_cubic_sign": -1.0,
         "settling_from_low_mv": 0.0, "settling_from_high_mv": 0.0,
         "settling_step_low_mv": 150.0, "settling_step_high_mv": 650.0,
     }

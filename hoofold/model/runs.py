@@ -56,10 +56,10 @@ class Runs:
         return f'{title}\n.include "{self.folder / header}.spice"\n.include "{self.folder / "cells.spice"}"\n{body}'
 
     def run(self, name):
-        start = time.process_time(), time.time()
+        start = time.time()
         folder = self.folder / name
         text = spice.run(self.deck(name), folder, name, minutes=30)
-        return name, text, folder, time.time() - start[1]
+        return name, text, folder, time.time() - start
 
 
 def run_all(runs, jobs=3):
@@ -158,10 +158,21 @@ def hold_tau(text):
     return {"hold_tau_ps": float(np.mean(taus)), "hold_tau_max_ps": float(max(taus))}
 
 
+def cubic_sign(fundamental_re, fundamental_im, third_re, third_im):
+    """Sign of b in y = x + b x^3 from the DFT bins of a coherent record whose third harmonic
+    folds onto the bin below the fundamental without a change of sign (6 and 5 of 13 samples).
+    With X = re - j im, X5 / X6 = (b A^2 / 4) X6^2 / |X6|^2, so b goes with X5 conj(X6)^3."""
+    fundamental = complex(fundamental_re, -fundamental_im)
+    third = complex(third_re, -third_im)
+    return 1.0 if (third * fundamental.conjugate() ** 3).real > 0 else -1.0
+
+
 def hold_hd3(text):
     found = spice.figures(text)
+    parts = [_figure(found, name, "hold_hd3") for name in ("fundamental_re", "fundamental_im", "third_re", "third_im")]
     return {"hold_hd3_dbc": _figure(found, "hd3_dbc", "hold_hd3"), "hold_hd2_dbc": _figure(found, "hd2_dbc", "hold_hd3"),
-            "hold_hd3_amplitude_mv": _figure(found, "amplitude_mv", "hold_hd3"), "hold_hd3_frequency_mhz": 1500 / 13}
+            "hold_hd3_amplitude_mv": _figure(found, "amplitude_mv", "hold_hd3"), "hold_hd3_frequency_mhz": 1500 / 13,
+            "hold_cubic_sign": cubic_sign(*parts)}
 
 
 def comparator_noise(text):
