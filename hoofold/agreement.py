@@ -1,6 +1,8 @@
 """Model against transistors: the untrimmed transition levels of one mismatch seed at typical."""
 
 import copy as copy_module
+import json
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import bench, encoder, measure, spice
+from .model import ParameterError, converter, runs as model_runs
 from .bench import FIRST_EDGE, LSB, PERIOD, WARMUP_CYCLES, Setup, SpiceError
 
 TRANSITIONS = np.arange(1, 64)
@@ -356,14 +359,27 @@ def transistor_levels(setup, guesses, checks):
     return brackets, sorted(missed), shown
 
 
+def model_parameters(setup):
+    """The model's nominal folder curves and ring weights at this corner, from its own block
+    run. A transition at code 8 takes no trim shift."""
+    runs = model_runs.Runs(setup.corner, None, setup.folder / "model")
+    name, text, folder, _ = runs.run("front_curves")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or str(spice.NETLISTS / "interp_ring.spice")
+    parameters = model_runs.front_curves(folder, netlist)
+    parameters["trim_shift_mv"] = np.zeros(16)
+    return parameters
+
+
 def run(setup):
     draws = core_draws(setup)
     checks = [name for name in sorted(draws) if name.startswith(("n.xdut.xcomp5.", "n.xdut.xfront.xpre1_p3."))][:4]
-    with ThreadPoolExecutor(3) as pool:
+    with ThreadPoolExecutor(4) as pool:
         comparators = pool.submit(comparator_offsets, setup, draws)
         front = pool.submit(front_crossings, setup, draws)
         nominal_front = pool.submit(front_crossings, nominal(setup), None, "front_nominal")
+        curves = pool.submit(model_parameters, setup)
         offsets, crossings, nominal_crossings = comparators.result(), front.result(), nominal_front.result()
+        parameters = curves.result()
     guesses = first_guess(crossings, offsets)
     brackets, missed, shown = transistor_levels(setup, guesses, checks)
     for part, seen in enumerate(shown):
@@ -372,9 +388,20 @@ def run(setup):
                 raise SpiceError(f"bisection run {part} drew {seen.get(device)} for {device}, the draws deck {draws[device]}")
     levels = np.array([sum(brackets[int(transition)]) / 2 for transition in TRANSITIONS])
     resolution = max(high - low for low, high in brackets.values()) / (LSB * 1e3)
-    return {"levels": levels, "offsets": offsets, "crossings": crossings, "nominal_crossings": nominal_crossings,
-            "guesses": np.array([guesses[int(transition)] for transition in TRANSITIONS]),
-            "missed": missed, "resolution_lsb": resolution}
+
+    # model fed with the block runs only
+    preamp_offsets = np.array([crossings[name] - nominal_crossings[name] for name in PREAMP_NODES])
+    model = converter.transitions_mv(parameters, preamp_offsets, offsets, np.full(8, 8))
+    if np.isnan(model).any():
+        missing = (np.nonzero(np.isnan(model))[0] + 1).tolist()
+        raise SpiceError(f"the model finds no level for transitions {missing}")
+    found = {"levels": levels, "model": model, "offsets": offsets, "preamp_offsets": preamp_offsets,
+             "crossings": crossings, "nominal_crossings": nominal_crossings,
+             "guesses": np.array([guesses[int(transition)] for transition in TRANSITIONS]),
+             "missed": missed, "resolution_lsb": resolution}
+    (setup.folder / "agreement.json").write_text(json.dumps(
+        {key: value.tolist() if isinstance(value, np.ndarray) else value for key, value in found.items()}, indent=1))
+    return found
 
 
 def main(argv=None):
@@ -382,17 +409,21 @@ def main(argv=None):
     try:
         setup = Setup(args.corner, args.seed, args.dir)
         found = run(setup)
-    except (SpiceError, measure.MeasureError, OSError, ValueError) as problem:
+    except (SpiceError, measure.MeasureError, ParameterError, OSError, ValueError) as problem:
         sys.exit(f"agreement bench failed: {problem}")
-    for transition, level, guess in zip(TRANSITIONS, found["levels"], found["guesses"]):
+    error = (found["model"] - found["levels"]) / (LSB * 1e3)
+    for transition, level, model in zip(TRANSITIONS, found["levels"], found["model"]):
         print(f"transistor_level{transition}_mv = {level:.4f}")
+        print(f"model_level{transition}_mv = {model:.4f}")
     for index, offset in enumerate(found["offsets"]):
         print(f"comparator_offset{index}_mv = {offset:.4f}")
-    for name, crossing in found["crossings"].items():
-        print(f"front_crossing_{name.lower()}_mv = {crossing:.4f}")
-        print(f"preamp_offset_{name.lower()}_mv = {crossing - found['nominal_crossings'][name]:.4f}")
+    for name, offset in zip(PREAMP_NODES, found["preamp_offsets"]):
+        print(f"preamp_offset_{name.lower()}_mv = {offset:.4f}")
     print(f"guess_missed = {len(found['missed'])}")
     print(f"resolution_lsb = {found['resolution_lsb']:.4f}")
+    print(f"rms_error_lsb = {float(np.sqrt(np.mean(error ** 2))):.4f}")
+    print(f"worst_transition = {int(TRANSITIONS[np.argmax(np.abs(error))])}")
+    print(f"max_error_lsb = {float(np.max(np.abs(error))):.4f}")
 
 
 if __name__ == "__main__":
