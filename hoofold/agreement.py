@@ -27,11 +27,12 @@ PARTS = 4
 # echo prints six digits, so a bracket end within this of its window's end never moved
 EDGE_MV = 0.01
 
-# The decision of a sample is out 3.3 ns after its edge at tt and holds until the next strobe,
-# 2.3 ns after the next edge. The bench reads it half a nanosecond after that next edge, while
-# the converter holds, and puts the input of the sample after next on at the same moment, so
-# two transitions take turns and each input has a whole track phase to settle.
-READ_AFTER_NEXT_EDGE = 0.5e-9
+# Each transition is bisected on its own, one sample a halving, so that every sample follows
+# one at almost the same input, as in a slow sweep. The decision of a sample is out 3.3 ns
+# after its edge at tt; the bench reads it 3.5 ns after the edge and puts the next level on
+# then, which leaves the sampling switch half a nanosecond (five of its time constants) to
+# follow a step of at most half the bracket. The residual bench bisects the same way.
+READ_AFTER_EDGE = 3.5e-9
 
 
 def ideal_mv(transition):
@@ -45,51 +46,36 @@ def comparator_of(transition):
     return index, rises
 
 
-def turns(transitions, halvings):
-    """The order of the samples: transitions in pairs (a triple at an odd end), each pair taking
-    turns for all its halvings, so that no transition is sampled twice in a row."""
-    transitions = list(transitions)
-    if len(transitions) < 2:
-        raise ValueError("a part needs at least two transitions to take turns")
-    groups = [transitions[index:index + 2] for index in range(0, len(transitions), 2)]
-    if len(groups[-1]) == 1:
-        last = groups.pop()
-        groups[-1] += last
-    order = []
-    for group in groups:
-        order += group * halvings
-    return order
-
-
 def bisection_control(setup, windows, halvings):
-    """Control lines of one part: every sample's input is the middle of its transition's
-    bracket, and each decision halves that bracket. windows maps each transition to its
+    """Control lines of one part: each transition in turn, every sample's input the middle of
+    its bracket, and each decision halving that bracket. windows maps each transition to its
     first bracket in mV."""
     transitions = sorted(windows)
-    order = turns(transitions, halvings)
     lines = []
     for transition in transitions:
         low, high = windows[transition]
         lines += [f"let low{transition} = {low / 1e3:.9e}", f"let high{transition} = {high / 1e3:.9e}"]
-    first = order[0]
+    first = transitions[0]
     lines += [f"alter vdiff dc = (low{first} + high{first})/4",
-              f"let period = {PERIOD}", f"let edge = {FIRST_EDGE + WARMUP_CYCLES * PERIOD}",
-              f"stop when time > {FIRST_EDGE + WARMUP_CYCLES * PERIOD + READ_AFTER_NEXT_EDGE:.6e}",
-              bench.tran(FIRST_EDGE + (WARMUP_CYCLES + len(order) + 2) * PERIOD)]
-    for sample in range(len(order) + 1):
-        if sample > 0:
-            lines += bench.advance(f"edge + {READ_AFTER_NEXT_EDGE}")
-            transition = order[sample - 1]
-            comparator, rises = comparator_of(transition)
-            above = "bit" if rises else "1 - bit"
-            lines += [f"let bit = v(fine{comparator})[length(time)-1] gt {setup.vdd / 2}",
-                      f"let middle = (low{transition} + high{transition})/2",
-                      f"if {above} eq 1", f"  let high{transition} = middle", "else",
-                      f"  let low{transition} = middle", "end"]
-        if sample + 1 < len(order):
-            following = order[sample + 1]
-            lines.append(f"alter vdiff dc = (low{following} + high{following})/4")
-        lines.append("let edge = edge + period")
+              f"let period = {PERIOD}", f"let edge = {FIRST_EDGE + (WARMUP_CYCLES - 1) * PERIOD}",
+              f"stop when time > {FIRST_EDGE + (WARMUP_CYCLES - 1) * PERIOD + READ_AFTER_EDGE:.6e}",
+              bench.tran(FIRST_EDGE + (WARMUP_CYCLES + len(transitions) * halvings + 2) * PERIOD)]
+    for index, transition in enumerate(transitions):
+        comparator, rises = comparator_of(transition)
+        above = "bit" if rises else "1 - bit"
+        following = transitions[index + 1] if index + 1 < len(transitions) else None
+        lines += [f"* transition {transition} on comparator {comparator}", "let step = 0", f"while step lt {halvings}",
+                  "  let edge = edge + period"]
+        lines += ["  " + line for line in bench.advance(f"edge + {READ_AFTER_EDGE}")]
+        lines += [f"  let bit = v(fine{comparator})[length(time)-1] gt {setup.vdd / 2}",
+                  f"  let middle = (low{transition} + high{transition})/2",
+                  f"  if {above} eq 1", f"    let high{transition} = middle", "  else",
+                  f"    let low{transition} = middle", "  end",
+                  "  let step = step + 1",
+                  f"  if step lt {halvings}", f"    alter vdiff dc = (low{transition} + high{transition})/4"]
+        if following is not None:
+            lines += ["  else", f"    alter vdiff dc = (low{following} + high{following})/4"]
+        lines += ["  end", "end"]
     for transition in transitions:
         lines += [f"let edge_mv = 1000*low{transition}", f"echo low{transition}_mv = $&edge_mv",
                   f"let edge_mv = 1000*high{transition}", f"echo high{transition}_mv = $&edge_mv"]

@@ -14,11 +14,17 @@ def test_comparator_of_matches_the_encoder(transition):
     assert bool(above[index]) == rises
 
 
-def test_turns_never_repeat_a_transition_back_to_back():
-    for transitions in ([1, 2], [1, 2, 3], list(range(1, 17)), list(range(49, 64))):
-        order = agreement.turns(transitions, 5)
-        assert all(first != second for first, second in zip(order, order[1:]))
-        assert sorted(order) == sorted(transitions * 5)
+def test_bisection_takes_each_transition_in_turn():
+    lines = agreement.bisection_control(Setup(), {31: (-20.0, -5.0), 32: (-5.0, 10.0)}, 5)
+    text = "\n".join(lines)
+    assert text.index("v(fine27)") < text.index("v(fine28)")
+    assert text.count("let step = step + 1") == 2
+    assert "alter vdiff dc = (low32 + high32)/4" in text
+    assert lines[0] == "let low31 = -2.000000000e-02"
+
+
+class Setup:
+    vdd = 1.2
 
 
 SHOWN = """n.xdut.xcomp5.xm1.nsg13_lv_nmos:
