@@ -20,10 +20,11 @@ All levels are differential and input-referred, in mV. One LSB is 12.5 mV, and t
     *x*\ :sub:`n` = *A* / √(1 + (ωτ)²) · sin(ω\ *t*\ :sub:`n` + φ − atan ωτ)
 
 which is the track phase taken as a first-order low pass of time constant τ. The hold's
-distortion follows as a static cubic, *y* = *x* − *a*\ :sub:`3`\ *x*\ ³ with
-*a*\ :sub:`3` = 4 · 10\ :sup:`HD3/20` / *A*\ :sub:`m`\ ², where *A*\ :sub:`m` is the held
-amplitude at which HD3 was measured. Only the magnitude of HD3 is measured, so we take the
-cubic as compressive.
+distortion follows as a static cubic, *y* = *x* + *s a*\ :sub:`3`\ *x*\ ³ with
+*a*\ :sub:`3` ≈ 4 · 10\ :sup:`HD3/20` / *A*\ :sub:`m`\ ², where *A*\ :sub:`m` is the held
+amplitude at which HD3 was measured and the sign *s* comes from the phase of the third harmonic
+against the fundamental in the same run (−1 is compressive). The model solves *a*\ :sub:`3`
+exactly, because the cubic also moves the fundamental by 3\ *s a*\ :sub:`3`\ *A*\ ²/4.
 
 **Settling.** The comparators see each sample with part of the step from the previous one
 still left. For a step Δ = *y*\ :sub:`n` − *y*\ :sub:`n−1`, the sample is moved back towards
@@ -124,9 +125,10 @@ time constants are nominal.
      - ``hold_tau.sp``
      - 63% point of 4 mV steps in track at five levels, mean of both hold nodes
    * - hold HD3
-     - −41.2 dBc at 388 mV
+     - −41.2 dBc at 388 mV, compressive
      - ``hold_hd3.sp``
-     - 13 held samples of a 115.4 MHz full-scale sine (6 cycles), plain DFT
+     - 13 held samples of a 115.4 MHz full-scale sine (6 cycles), plain DFT, with the sign of the
+       cubic from the phase of bin 5 against bin 6
    * - settling residue
      - 2.10 mV after 156 mV from below, 0.87 mV after 644 mV from above
      - ``chain_step.sp``
@@ -138,13 +140,18 @@ the drawn trim_preamp's extraction from ``$SIGNOFF_NETLIST``, and run by hand th
 they are schematic throughout.
 
 Two decks are shortened copies of block benches, and each gives up something for its speed.
-``hold_hd3.sp`` converts 13 samples at 115.4 MHz instead of 25 at 120 MHz, which halves its
-time (295 s of CPU at slow) but measures HD3 at a 4% lower frequency. It also runs with
-``rshunt=1e9``, because the block bench has no operating point at slow
-(``doc/notes/model-hold-hd3-operating-point.md``). ``hold_tau.sp`` keeps only the tracking copy
-of the hold (65 s), so it gives the small-signal time constant and not the clocked copy's residue
-after a 100 mV step. The whole bench took 909 s of CPU at slow, seed 1, of which the comparator
-offsets took 329 s and the hold distortion 295 s.
+``hold_hd3.sp`` converts 13 samples at 115.4 MHz instead of 25 at 120 MHz, which roughly halves
+its simulated time (336 s at slow, seed 1, one process each) but measures HD3 at a 4% lower
+frequency with a coarser spectrum. It also runs with ``rshunt=1e9``, because the block bench has
+no operating point at slow (``doc/notes/model-hold-hd3-operating-point.md``). ``hold_tau.sp``
+keeps only the tracking copy of the hold (66 s), so it gives the small-signal time constant and
+not the clocked copy's residue after a 100 mV step.
+
+The whole bench took 966 s of CPU at slow, seed 1, on a machine shared with other runs. The runs
+took (wall time, one process at a time): comparator offsets 346 s, hold distortion 336 s, chain
+offsets and trim 111 s, hold time constant 66 s, front curves 45 s, chain step 44 s, edge offsets
+10 s and comparator noise 5 s. The model itself (200 yield draws and 100 records) takes about
+20 s.
 
 Figures
 -------
@@ -156,43 +163,57 @@ Figures
    * - figure
      - slow, seed 1
      - slow, seed 2
-     - slow, seed 1, with the planted fault
+     - slow, seed 1, planted fault
+   * - comparator offset sigma (mV)
+     - 5.45
+     - S2_SIGMA
+     - 7.90
    * - linearity_yield_pct (min 99)
      - 2
-     - FILL
-     - FILL
+     - S2_YIELD
+     - 0
    * - worst DNL and INL over the 200 draws (LSB)
      - −1.15 and +1.04 (endpoint INL −1.57)
-     - FILL
-     - FILL
+     - S2_WORST
+     - −1.64 and −1.39 (endpoint INL −1.97)
    * - sndr_db, median of 100 draws (min 34)
-     - 34.40 (worst 32.53)
-     - FILL
-     - FILL
+     - 34.43 (worst 32.56)
+     - S2_SNDR
+     - 33.32 (worst 30.76)
    * - sfdr_db, median of 100 draws (stretch, min 45)
-     - 42.61 (worst 35.92)
-     - FILL
-     - FILL
-   * - SNDR and SFDR without mismatch
-     - 36.48 and 46.52
-     - FILL
-     - FILL
+     - 43.00 (worst 36.03)
+     - S2_SFDR
+     - 42.12 (worst 34.31)
+   * - SNDR and SFDR without mismatch (dB)
+     - 36.49 and 46.90
+     - S2_NOMM
+     - 36.49 and 46.90
 
-Seed 1 is run ``build/model/slow-s1`` (``python3 -m hoofold.model --corner slow --seed 1
---jobs 1``). Its spectrum figures were taken again from that run's parameter file with
-``--parameters`` after the spectrum went from 20 to 100 draws, because the median of 20 moved
-by 0.5 dB between two runs with almost the same parameters.
+Each column is one whole run of ``python3 -m hoofold.model --corner slow --seed N --jobs 1`` on
+the schematic cells, in ``build/model/slow-sN``. The fault column is the same command in a copy
+of the project with ``tests/faults/comparator_input_width.patch`` applied and the comparator
+netlisted again. The run at seed 1 took 966 s of CPU, on a machine shared with other runs.
+
+The SNDR row is met at slow with little room, and SFDR misses its stretch row. Without mismatch
+the record gives 36.5 dB, so the comparator offsets cost about 2 dB of SNDR. The hold's
+distortion is compressive (the sign comes from the phase of its HD3), and the static error of the
+front bends the other way. In the record without mismatch the third harmonic of the held samples
+alone lies at −41.8 dBc and that of the codes at −46.9 dBc, so SFDR there (46.9 dB) is better
+than the hold's HD3 would suggest.
 
 With no mismatch the model's static error at slow is DNL +0.141 and INL +0.185 LSB after trim
-(0.157 and 0.179 LSB at code 8), against DNL +0.149/−0.068 and INL +0.159/−0.162 LSB from
-``front_static.sp``. The difference of about 0.02 LSB comes from the model's linear
-interpolation between sweep points about 8 mV apart and from averaging the two passes at equal
-input rather than averaging their crossings.
+(0.157 and 0.179 LSB at code 8), against DNL +0.149/−0.068 and INL +0.159/−0.162 LSB that
+``doc/error_budget.rst`` gives for ``front_static.sp`` at slow (not rerun here). The difference
+of about 0.02 LSB has not been traced. The model interpolates linearly between sweep points about
+8 mV apart and averages the two passes at equal input rather than averaging
+their crossings, and those are the first places to look.
 
 The planted fault ``tests/faults/comparator_input_width.patch`` draws the comparator's input
-pair at a tenth of its width. A quarter of the width was tried first and raised the comparator
-sigma only from 5.45 to 6.90 mV at slow, seed 1, because most of the comparator's offset is the
-latch's. The model's SNDR then fell to about 34.0 dB, too close to the limit to fail in every
+pair with w=1.2u for w=12u. It raises the comparator sigma from 5.45 to 7.90 mV and takes the
+model's SNDR at slow, seed 1, from 34.43 to 33.32 dB, below the limit. A quarter of the width
+(w=3u) was tried first. It raised the sigma only to 6.90 mV at seed 1, because most of the
+comparator's offset is the latch's, and the median SNDR of 100 draws with that sigma on the seed 1
+parameters came out at 33.9 to 34.0 dB for two draw seeds, too close to the limit to fail in every
 sample.
 
 Comparison with the error budget

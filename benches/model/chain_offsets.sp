@@ -122,67 +122,84 @@ alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
+* a failed meas keeps its last value, so each starts from 1 V, far outside the sweep
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code8_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code8_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code8_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code8_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code8_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code8_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code8_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code8_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code8_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code8_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code8_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code8_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code8_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code8_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code8_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code8_mv = $&crossing"
@@ -195,66 +212,82 @@ alter vd2 dc = 0
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code0_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code0_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code0_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code0_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code0_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code0_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code0_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code0_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code0_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code0_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code0_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code0_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code0_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code0_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code0_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code0_mv = $&crossing"
@@ -267,66 +300,82 @@ alter vd2 dc = 0
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code1_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code1_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code1_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code1_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code1_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code1_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code1_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code1_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code1_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code1_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code1_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code1_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code1_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code1_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code1_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code1_mv = $&crossing"
@@ -339,66 +388,82 @@ alter vd2 dc = 0
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code2_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code2_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code2_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code2_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code2_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code2_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code2_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code2_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code2_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code2_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code2_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code2_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code2_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code2_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code2_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code2_mv = $&crossing"
@@ -411,66 +476,82 @@ alter vd2 dc = 0
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code3_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code3_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code3_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code3_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code3_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code3_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code3_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code3_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code3_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code3_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code3_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code3_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code3_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code3_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code3_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code3_mv = $&crossing"
@@ -483,66 +564,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code4_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code4_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code4_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code4_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code4_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code4_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code4_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code4_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code4_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code4_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code4_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code4_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code4_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code4_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code4_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code4_mv = $&crossing"
@@ -555,66 +652,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code5_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code5_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code5_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code5_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code5_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code5_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code5_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code5_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code5_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code5_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code5_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code5_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code5_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code5_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code5_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code5_mv = $&crossing"
@@ -627,66 +740,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code6_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code6_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code6_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code6_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code6_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code6_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code6_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code6_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code6_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code6_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code6_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code6_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code6_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code6_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code6_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code6_mv = $&crossing"
@@ -699,66 +828,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = 0
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code7_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code7_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code7_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code7_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code7_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code7_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code7_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code7_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code7_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code7_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code7_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code7_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code7_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code7_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code7_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code7_mv = $&crossing"
@@ -771,66 +916,82 @@ alter vd2 dc = 0
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code9_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code9_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code9_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code9_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code9_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code9_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code9_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code9_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code9_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code9_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code9_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code9_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code9_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code9_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code9_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code9_mv = $&crossing"
@@ -843,66 +1004,82 @@ alter vd2 dc = 0
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code10_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code10_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code10_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code10_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code10_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code10_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code10_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code10_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code10_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code10_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code10_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code10_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code10_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code10_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code10_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code10_mv = $&crossing"
@@ -915,66 +1092,82 @@ alter vd2 dc = 0
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code11_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code11_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code11_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code11_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code11_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code11_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code11_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code11_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code11_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code11_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code11_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code11_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code11_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code11_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code11_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code11_mv = $&crossing"
@@ -987,66 +1180,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code12_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code12_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code12_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code12_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code12_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code12_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code12_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code12_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code12_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code12_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code12_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code12_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code12_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code12_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code12_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code12_mv = $&crossing"
@@ -1059,66 +1268,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code13_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code13_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code13_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code13_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code13_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code13_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code13_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code13_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code13_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code13_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code13_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code13_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code13_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code13_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code13_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code13_mv = $&crossing"
@@ -1131,66 +1356,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code14_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code14_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code14_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code14_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code14_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code14_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code14_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code14_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code14_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code14_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code14_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code14_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code14_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code14_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code14_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code14_mv = $&crossing"
@@ -1203,66 +1444,82 @@ alter vd2 dc = $&supply
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_0_code15_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_1_code15_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_2_code15_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_3_code15_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_4_code15_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_5_code15_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_6_code15_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_7_code15_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_8_code15_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_9_code15_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_10_code15_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_11_code15_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_12_code15_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_13_code15_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_14_code15_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "chain_15_code15_mv = $&crossing"

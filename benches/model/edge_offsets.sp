@@ -122,67 +122,84 @@ alter vd1 dc = 0
 alter vd2 dc = 0
 alter vd3 dc = $&supply
 dc vin -0.07 0.07 0.0005
+* a failed meas keeps its last value, so each starts from 1 V, far outside the sweep
 let out = v(f0p) - v(f0n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_0_code8_mv = $&crossing"
 let out = v(f1p) - v(f1n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_1_code8_mv = $&crossing"
 let out = v(f2p) - v(f2n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_2_code8_mv = $&crossing"
 let out = v(f3p) - v(f3n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_3_code8_mv = $&crossing"
 let out = v(f4p) - v(f4n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_4_code8_mv = $&crossing"
 let out = v(f5p) - v(f5n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_5_code8_mv = $&crossing"
 let out = v(f6p) - v(f6n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_6_code8_mv = $&crossing"
 let out = v(f7p) - v(f7n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_7_code8_mv = $&crossing"
 let out = v(f8p) - v(f8n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_8_code8_mv = $&crossing"
 let out = v(f9p) - v(f9n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_9_code8_mv = $&crossing"
 let out = v(f10p) - v(f10n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_10_code8_mv = $&crossing"
 let out = v(f11p) - v(f11n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_11_code8_mv = $&crossing"
 let out = v(f12p) - v(f12n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_12_code8_mv = $&crossing"
 let out = v(f13p) - v(f13n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_13_code8_mv = $&crossing"
 let out = v(f14p) - v(f14n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_14_code8_mv = $&crossing"
 let out = v(f15p) - v(f15n)
+let at = 1
 meas dc at when out=0
 let crossing = 1000 * at
 echo "edge_15_code8_mv = $&crossing"

@@ -57,6 +57,8 @@ foreach level 650 750 850 950 1050
   let step = 7e-9 + 2e-9 * k + 5e-12
   let target_p = $level / 1000 + 0.004 * 0.632
   let target_n = 1.7 - $level / 1000 - 0.004 * 0.632
+  let cross_p = 0
+  let cross_n = 0
   meas tran cross_p when v(hp2)=$&target_p td=$&step cross=1
   meas tran cross_n when v(hn2)=$&target_n td=$&step cross=1
   let tau_p = 1e12 * (cross_p - step)

@@ -90,7 +90,8 @@ def pair_shifts(parameters, preamp_offset_mv, codes):
 def transitions_mv(parameters, preamp_offset_mv, comparator_offset_mv, codes):
     """The 63 DC transition levels in mV at the converter's input, without noise or hold dynamics.
 
-    preamp_offset_mv holds the input-referred offsets of E0, P0 to P7 and E1 at code 8. A
+    preamp_offset_mv holds the input-referred offsets of E0, P0 to P7 and E1 at code 8, as
+    deviations from the nominal chain, whose own offset is already in the folder curves. A
     comparator offset is at the comparator's input, and a positive one means the comparator
     needs that much positive ring difference (TP - TN) before it flips."""
     shifts = pair_shifts(parameters, preamp_offset_mv, codes)
