@@ -121,7 +121,7 @@ time constants are nominal.
      - .noise of the input stage over the integration window, an estimate because ngspice
        has no periodic noise analysis
    * - hold time constant τ
-     - 73.9 ps (57.9 to 103.7)
+     - 73.9 ps (57.9 to 103.7), see below
      - ``hold_tau.sp``
      - 63% point of 4 mV steps in track at five levels, mean of both hold nodes
    * - hold HD3
@@ -145,7 +145,11 @@ its simulated time (336 s at slow, seed 1, one process each) but measures HD3 at
 frequency with a coarser spectrum. It also runs with ``rshunt=1e9``, because the block bench has
 no operating point at slow (``doc/notes/model-hold-hd3-operating-point.md``). ``hold_tau.sp``
 keeps only the tracking copy of the hold (66 s), so it gives the small-signal time constant and
-not the clocked copy's residue after a 100 mV step.
+not the clocked copy's residue after a 100 mV step. It had no operating point at tt with the block
+bench's ``rshunt=1e12`` and now runs with ``rshunt=1e9``, after the slow runs below were made
+(``doc/notes/model-hold-tau-operating-point.md``). Run again alone at slow with the new shunt it
+gives 70.7 ps, and with that value in the seed 1 and seed 2 parameters the model's SNDR and SFDR
+move by at most 0.03 dB (34.42 and 34.59 dB SNDR).
 
 The whole bench took 966 s of CPU at slow, seed 1, on a machine shared with other runs. The runs
 took (wall time, one process at a time): comparator offsets 346 s, hold distortion 336 s, chain
@@ -166,33 +170,33 @@ Figures
      - slow, seed 1, planted fault
    * - comparator offset sigma (mV)
      - 5.45
-     - S2_SIGMA
+     - 5.27
      - 7.90
    * - linearity_yield_pct (min 99)
      - 2
-     - S2_YIELD
+     - 3.5
      - 0
    * - worst DNL and INL over the 200 draws (LSB)
      - −1.15 and +1.04 (endpoint INL −1.57)
-     - S2_WORST
+     - +1.09 and +0.93 (endpoint INL +1.35)
      - −1.64 and −1.39 (endpoint INL −1.97)
    * - sndr_db, median of 100 draws (min 34)
      - 34.43 (worst 32.56)
-     - S2_SNDR
+     - 34.56 (worst 32.95)
      - 33.32 (worst 30.76)
    * - sfdr_db, median of 100 draws (stretch, min 45)
      - 43.00 (worst 36.03)
-     - S2_SFDR
+     - 42.67 (worst 37.02)
      - 42.12 (worst 34.31)
    * - SNDR and SFDR without mismatch (dB)
      - 36.49 and 46.90
-     - S2_NOMM
+     - 36.48 and 46.81
      - 36.49 and 46.90
 
 Each column is one whole run of ``python3 -m hoofold.model --corner slow --seed N --jobs 1`` on
 the schematic cells, in ``build/model/slow-sN``. The fault column is the same command in a copy
 of the project with ``tests/faults/comparator_input_width.patch`` applied and the comparator
-netlisted again. The run at seed 1 took 966 s of CPU, on a machine shared with other runs.
+netlisted again. The runs took 934 to 966 s of CPU each, on a machine shared with other runs.
 
 The SNDR row is met at slow with little room, and SFDR misses its stretch row. Without mismatch
 the record gives 36.5 dB, so the comparator offsets cost about 2 dB of SNDR. The hold's
@@ -209,8 +213,10 @@ of about 0.02 LSB has not been traced. The model interpolates linearly between s
 their crossings, and those are the first places to look.
 
 The planted fault ``tests/faults/comparator_input_width.patch`` draws the comparator's input
-pair with w=1.2u for w=12u. It raises the comparator sigma from 5.45 to 7.90 mV and takes the
-model's SNDR at slow, seed 1, from 34.43 to 33.32 dB, below the limit. A quarter of the width
+pair with w=1.2u for w=12u. At slow it raises the comparator sigma from 5.45 to 7.90 mV at seed 1
+and from 5.27 to 8.55 mV at seed 2, and takes the model's SNDR from 34.43 to 33.32 dB and from
+34.56 to 32.88 dB, below the limit in both samples (runs ``slow-s1`` and ``slow-s2`` of the
+patched copy). A quarter of the width
 (w=3u) was tried first. It raised the sigma only to 6.90 mV at seed 1, because most of the
 comparator's offset is the latch's, and the median SNDR of 100 draws with that sigma on the seed 1
 parameters came out at 33.9 to 34.0 dB for two draw seeds, too close to the limit to fail in every
@@ -219,21 +225,30 @@ sample.
 Comparison with the error budget
 --------------------------------
 
-``doc/error_budget.rst`` bounds the yield at slow below 1% for this cut, and the model gives
-2% for seed 1. Both agree that the comparator decides the row: with every other term at its
-slow value, the model's yield is 100% with no comparator offset, 100% at 1.8 mV at the
-comparator (0.9 mV at the input for a slope of 2.0 V/V), 81.5% at 3.0 mV and 2% at the
-measured 5.45 mV (the same 200 draws each time, from the seed 1 parameters).
+``doc/error_budget.rst`` bounds the yield at slow below 1% for this cut, and the model gives 2%
+for seed 1 and 3.5% for seed 2. Both agree that the comparator decides the row. With every other
+term at its slow value from the seed 1 run, and the same 200 draws each time, the model's yield is:
 
-The model is less pessimistic than the budget's table. The table adds the worst static ring
-error to every transition and gives about 85% for the 0.9 mV comparator, where the model, which
-uses each transition's own static error and its own local ring slope, passes all 200 draws.
-The model also carries the edge preamps through the folder curves, with a sigma of 3.39 mV at
-slow from its own run against the budget's 2.39 mV at tt. Two terms of the budget are not in
-the model: the strobe kick on the ring (±0.31 LSB at slow in ``ring_strobe_kick.sp``), which
-is systematic and would take up most of the margin of the 0.9 mV case, and the rsil mismatch of
-the ring (about 0.1 mV). The settling residue enters the SNDR only, because the yield is a
-static figure.
+=====================================================  =========  ================================
+comparator sigma at the comparator                     yield      median of the worst DNL and INL
+=====================================================  =========  ================================
+none                                                   100%       0.164 and 0.211 LSB
+1.8 mV (0.9 mV at the input for a slope of 2.0 V/V)    100%       0.273 and 0.278 LSB
+3.0 mV                                                 81.5%      0.413 and 0.373 LSB
+5.45 mV, as measured                                   2%         0.720 and 0.591 LSB
+=====================================================  =========  ================================
+
+The model is less pessimistic than the budget's table. The table adds the worst static ring error
+to every transition and gives about 85% for the 0.9 mV comparator, where the model uses each
+transition's own static error and its own local ring slope and passes all 200 draws, and the
+median draw keeps its worst DNL and INL 0.22 LSB inside the limits. The model also carries the
+edge preamps through the folder curves, with a sigma of 3.39 mV (seed 1) and 3.60 mV (seed 2) at
+slow from its own runs, against the budget's 2.39 mV at tt.
+
+Two terms of the budget are not in the model. The strobe kick on the ring (±0.31 LSB at slow in
+``ring_strobe_kick.sp``) is systematic and, by the budget's own reckoning, takes up to 0.3 LSB off
+the margins of the 0.9 mV case. The rsil mismatch of the ring is about 0.1 mV. The settling
+residue enters the SNDR only, because the yield is a static figure.
 
 What the model leaves out
 -------------------------

@@ -1,7 +1,7 @@
 Hold track time constant over the input range, tracking copy only
 
 * Integration: Gear, reltol 1e-5, step limit 5 ps.
-.options method=gear klu rshunt=1e12 reltol=1e-5 vntol=1u
+.options method=gear klu rshunt=1e9 reltol=1e-5 vntol=1u
 VDA VDDA 0 {vdd}
 VDD VDDD 0 {vdd}
 VCK VCKD 0 {vdd}
