@@ -267,4 +267,24 @@ first clock edge after the 12 settling cycles plus the 0.22 ns sampling delay), 
 mismatch. PARAMETERS is the parameter file of a tt run without a seed, in which every offset
 sigma comes out as zero.
 
-FILL_TT
+The tt run (``python3 -m hoofold.model --corner tt --jobs 2``, schematic cells, no seed, run
+``build/model/tt``) took 810 s of CPU. Its chain and edge sigmas come out as zero, and its
+comparator sigma as 0.12 mV, a spread at the 0.25 mV resolution of the bisection. Without
+mismatch and at code 8 the model's static INL at tt is 0.102 LSB and its DNL 0.096 LSB, against
+INL +0.095/−0.089 LSB for ``front_static.sp`` at tt in the README. The figures for the power
+bench's record are:
+
+======================================  ==========  ==========  ==============================
+trim codes of P0 to P7                  SNDR (dB)   SFDR (dB)   ideal 6-bit quantizer, SNDR
+======================================  ==========  ==========  ==============================
+8 everywhere                            37.09       42.81       38.50
+9 7 8 8 8 8 8 8 (the tt ramp's codes)   38.30       45.72       38.50
+======================================  ==========  ==========  ==============================
+
+A record of 64 samples is short, and its SNDR depends on where the samples fall on the sine. With
+the codes of the tt ramp, moving the sampling instant from 0.22 ns to 0 or 0.5 ns after the clock
+edge gives 36.26 and 36.02 dB on the model, and 37.33 and 38.84 dB for an ideal quantizer. The
+comparison with the transistors' record must therefore use that record's own sampling instant,
+which the power bench does not print, and we have not made it. Note that the model at tt carries
+no strobe kick, which ``ring_strobe_kick.sp`` puts at ±0.3 LSB at tt, so we expect it to read
+higher than the transistors.
