@@ -7,7 +7,7 @@ linearity, SNDR and SFDR rows of the specification are judged on, because record
 mismatch draws or thousands of samples are far too long for transistor runs. The model bench
 runs as ``python3 -m hoofold.model --corner slow --seed 1`` (under signoff it takes the corner,
 seed, header and netlist from signoff), writes ``parameters.json`` in its run folder and prints
-every parameter and figure in its log.
+the parameters (the folder curves only in the file) and the figures in its log.
 
 Equations
 ---------
@@ -70,8 +70,8 @@ the node is trimmed out together with the preamp's.
 normal distributions with the sigmas below. The yield uses 200 draws from a fixed seed, and DNL
 and INL after trim must stay within ±0.5 LSB, INL against the least-squares line through the 63
 transitions. SNDR and SFDR come from a coherent record of 2,048 samples with 1,021 cycles
-(124.6 MHz at 250 MS/s) at −0.5 dBFS, converted for each of the first 100 draws with its own
-trim, noise and hold. The bench prints the median and the worst of the 100.
+(124.6 MHz at 250 MS/s) at −0.5 dBFS, converted for each of 100 draws from a fixed seed with its
+own trim, noise and hold. The bench prints the median and the worst of the 100.
 
 Parameters and the runs behind them
 -----------------------------------
