@@ -7,7 +7,7 @@ linearity, SNDR and SFDR rows of the specification are judged on, because record
 mismatch draws or thousands of samples are far too long for transistor runs. The model bench
 runs as ``python3 -m hoofold.model --corner slow --seed 1`` (under signoff it takes the corner,
 seed, header and netlist from signoff), writes ``parameters.json`` in its run folder and prints
-every parameter and figure in its log.
+the parameters (the folder curves only in the file) and the figures in its log.
 
 Equations
 ---------
@@ -20,10 +20,11 @@ All levels are differential and input-referred, in mV. One LSB is 12.5 mV, and t
     *x*\ :sub:`n` = *A* / √(1 + (ωτ)²) · sin(ω\ *t*\ :sub:`n` + φ − atan ωτ)
 
 which is the track phase taken as a first-order low pass of time constant τ. The hold's
-distortion follows as a static cubic, *y* = *x* − *a*\ :sub:`3`\ *x*\ ³ with
-*a*\ :sub:`3` = 4 · 10\ :sup:`HD3/20` / *A*\ :sub:`m`\ ², where *A*\ :sub:`m` is the held
-amplitude at which HD3 was measured. Only the magnitude of HD3 is measured, so we take the
-cubic as compressive.
+distortion follows as a static cubic, *y* = *x* + *s a*\ :sub:`3`\ *x*\ ³ with
+*a*\ :sub:`3` ≈ 4 · 10\ :sup:`HD3/20` / *A*\ :sub:`m`\ ², where *A*\ :sub:`m` is the held
+amplitude at which HD3 was measured and the sign *s* comes from the phase of the third harmonic
+against the fundamental in the same run (−1 is compressive). The model solves *a*\ :sub:`3`
+exactly, because the cubic also moves the fundamental by 3\ *s a*\ :sub:`3`\ *A*\ ²/4.
 
 **Settling.** The comparators see each sample with part of the step from the previous one
 still left. For a step Δ = *y*\ :sub:`n` − *y*\ :sub:`n−1`, the sample is moved back towards
@@ -69,8 +70,8 @@ the node is trimmed out together with the preamp's.
 normal distributions with the sigmas below. The yield uses 200 draws from a fixed seed, and DNL
 and INL after trim must stay within ±0.5 LSB, INL against the least-squares line through the 63
 transitions. SNDR and SFDR come from a coherent record of 2,048 samples with 1,021 cycles
-(124.6 MHz at 250 MS/s) at −0.5 dBFS, converted for each of the first 100 draws with its own
-trim, noise and hold. The bench prints the median and the worst of the 100.
+(124.6 MHz at 250 MS/s) at −0.5 dBFS, converted for each of 100 draws from a fixed seed with its
+own trim, noise and hold. The bench prints the median and the worst of the 100.
 
 Parameters and the runs behind them
 -----------------------------------
@@ -120,13 +121,14 @@ time constants are nominal.
      - .noise of the input stage over the integration window, an estimate because ngspice
        has no periodic noise analysis
    * - hold time constant τ
-     - 73.9 ps (57.9 to 103.7)
+     - 73.9 ps (57.9 to 103.7), see below
      - ``hold_tau.sp``
      - 63% point of 4 mV steps in track at five levels, mean of both hold nodes
    * - hold HD3
-     - −41.2 dBc at 388 mV
+     - −41.2 dBc at 388 mV, compressive
      - ``hold_hd3.sp``
-     - 13 held samples of a 115.4 MHz full-scale sine (6 cycles), plain DFT
+     - 13 held samples of a 115.4 MHz full-scale sine (6 cycles), plain DFT, with the sign of the
+       cubic from the phase of bin 5 against bin 6
    * - settling residue
      - 2.10 mV after 156 mV from below, 0.87 mV after 644 mV from above
      - ``chain_step.sp``
@@ -138,13 +140,22 @@ the drawn trim_preamp's extraction from ``$SIGNOFF_NETLIST``, and run by hand th
 they are schematic throughout.
 
 Two decks are shortened copies of block benches, and each gives up something for its speed.
-``hold_hd3.sp`` converts 13 samples at 115.4 MHz instead of 25 at 120 MHz, which halves its
-time (295 s of CPU at slow) but measures HD3 at a 4% lower frequency. It also runs with
-``rshunt=1e9``, because the block bench has no operating point at slow
-(``doc/notes/model-hold-hd3-operating-point.md``). ``hold_tau.sp`` keeps only the tracking copy
-of the hold (65 s), so it gives the small-signal time constant and not the clocked copy's residue
-after a 100 mV step. The whole bench took 909 s of CPU at slow, seed 1, of which the comparator
-offsets took 329 s and the hold distortion 295 s.
+``hold_hd3.sp`` converts 13 samples at 115.4 MHz instead of 25 at 120 MHz, which roughly halves
+its simulated time (336 s at slow, seed 1, one process each) but measures HD3 at a 4% lower
+frequency with a coarser spectrum. It also runs with ``rshunt=1e9``, because the block bench has
+no operating point at slow (``doc/notes/model-hold-hd3-operating-point.md``). ``hold_tau.sp``
+keeps only the tracking copy of the hold (66 s), so it gives the small-signal time constant and
+not the clocked copy's residue after a 100 mV step. It had no operating point at tt with the block
+bench's ``rshunt=1e12`` and now runs with ``rshunt=1e9``, after the slow runs below were made
+(``doc/notes/model-hold-tau-operating-point.md``). Run again alone at slow with the new shunt it
+gives 70.7 ps, and with that value in the seed 1 and seed 2 parameters the model's SNDR and SFDR
+move by at most 0.03 dB (34.42 and 34.59 dB SNDR).
+
+The whole bench took 966 s of CPU at slow, seed 1, on a machine shared with other runs. The runs
+took (wall time, one process at a time): comparator offsets 346 s, hold distortion 336 s, chain
+offsets and trim 111 s, hold time constant 66 s, front curves 45 s, chain step 44 s, edge offsets
+10 s and comparator noise 5 s. The model itself (200 yield draws and 100 records) takes about
+20 s.
 
 Figures
 -------
@@ -156,63 +167,88 @@ Figures
    * - figure
      - slow, seed 1
      - slow, seed 2
-     - slow, seed 1, with the planted fault
+     - slow, seed 1, planted fault
+   * - comparator offset sigma (mV)
+     - 5.45
+     - 5.27
+     - 7.90
    * - linearity_yield_pct (min 99)
      - 2
-     - FILL
-     - FILL
+     - 3.5
+     - 0
    * - worst DNL and INL over the 200 draws (LSB)
      - −1.15 and +1.04 (endpoint INL −1.57)
-     - FILL
-     - FILL
+     - +1.09 and +0.93 (endpoint INL +1.35)
+     - −1.64 and −1.39 (endpoint INL −1.97)
    * - sndr_db, median of 100 draws (min 34)
-     - 34.40 (worst 32.53)
-     - FILL
-     - FILL
+     - 34.43 (worst 32.56)
+     - 34.56 (worst 32.95)
+     - 33.32 (worst 30.76)
    * - sfdr_db, median of 100 draws (stretch, min 45)
-     - 42.61 (worst 35.92)
-     - FILL
-     - FILL
-   * - SNDR and SFDR without mismatch
-     - 36.48 and 46.52
-     - FILL
-     - FILL
+     - 43.00 (worst 36.03)
+     - 42.67 (worst 37.02)
+     - 42.12 (worst 34.31)
+   * - SNDR and SFDR without mismatch (dB)
+     - 36.49 and 46.90
+     - 36.48 and 46.81
+     - 36.49 and 46.90
 
-Seed 1 is run ``build/model/slow-s1`` (``python3 -m hoofold.model --corner slow --seed 1
---jobs 1``). Its spectrum figures were taken again from that run's parameter file with
-``--parameters`` after the spectrum went from 20 to 100 draws, because the median of 20 moved
-by 0.5 dB between two runs with almost the same parameters.
+Each column is one whole run of ``python3 -m hoofold.model --corner slow --seed N --jobs 1`` on
+the schematic cells, in ``build/model/slow-sN``. The fault column is the same command in a copy
+of the project with ``tests/faults/comparator_input_width.patch`` applied and the comparator
+netlisted again. The runs took 934 to 966 s of CPU each, on a machine shared with other runs.
+
+The SNDR row is met at slow with little room, and SFDR misses its stretch row. Without mismatch
+the record gives 36.5 dB, so the comparator offsets cost about 2 dB of SNDR. The hold's
+distortion is compressive (the sign comes from the phase of its HD3), and the static error of the
+front bends the other way. In the record without mismatch the third harmonic of the held samples
+alone lies at −41.8 dBc and that of the codes at −46.9 dBc, so SFDR there (46.9 dB) is better
+than the hold's HD3 would suggest.
 
 With no mismatch the model's static error at slow is DNL +0.141 and INL +0.185 LSB after trim
-(0.157 and 0.179 LSB at code 8), against DNL +0.149/−0.068 and INL +0.159/−0.162 LSB from
-``front_static.sp``. The difference of about 0.02 LSB comes from the model's linear
-interpolation between sweep points about 8 mV apart and from averaging the two passes at equal
-input rather than averaging their crossings.
+(0.157 and 0.179 LSB at code 8), against DNL +0.149/−0.068 and INL +0.159/−0.162 LSB that
+``doc/error_budget.rst`` gives for ``front_static.sp`` at slow (not rerun here). The difference
+of about 0.02 LSB has not been traced. The model interpolates linearly between sweep points about
+8 mV apart and averages the two passes at equal input rather than averaging
+their crossings, and those are the first places to look.
 
 The planted fault ``tests/faults/comparator_input_width.patch`` draws the comparator's input
-pair at a tenth of its width. A quarter of the width was tried first and raised the comparator
-sigma only from 5.45 to 6.90 mV at slow, seed 1, because most of the comparator's offset is the
-latch's. The model's SNDR then fell to about 34.0 dB, too close to the limit to fail in every
+pair with w=1.2u for w=12u. At slow it raises the comparator sigma from 5.45 to 7.90 mV at seed 1
+and from 5.27 to 8.55 mV at seed 2, and takes the model's SNDR from 34.43 to 33.32 dB and from
+34.56 to 32.88 dB, below the limit in both samples (runs ``slow-s1`` and ``slow-s2`` of the
+patched copy). A quarter of the width
+(w=3u) was tried first. It raised the sigma only to 6.90 mV at seed 1, because most of the
+comparator's offset is the latch's, and the median SNDR of 100 draws with that sigma on the seed 1
+parameters came out at 33.9 to 34.0 dB for two draw seeds, too close to the limit to fail in every
 sample.
 
 Comparison with the error budget
 --------------------------------
 
-``doc/error_budget.rst`` bounds the yield at slow below 1% for this cut, and the model gives
-2% for seed 1. Both agree that the comparator decides the row: with every other term at its
-slow value, the model's yield is 100% with no comparator offset, 100% at 1.8 mV at the
-comparator (0.9 mV at the input for a slope of 2.0 V/V), 81.5% at 3.0 mV and 2% at the
-measured 5.45 mV (the same 200 draws each time, from the seed 1 parameters).
+``doc/error_budget.rst`` bounds the yield at slow below 1% for this cut, and the model gives 2%
+for seed 1 and 3.5% for seed 2. Both agree that the comparator decides the row. With every other
+term at its slow value from the seed 1 run, and the same 200 draws each time, the model's yield is:
 
-The model is less pessimistic than the budget's table. The table adds the worst static ring
-error to every transition and gives about 85% for the 0.9 mV comparator, where the model, which
-uses each transition's own static error and its own local ring slope, passes all 200 draws.
-The model also carries the edge preamps through the folder curves, with a sigma of 3.39 mV at
-slow from its own run against the budget's 2.39 mV at tt. Two terms of the budget are not in
-the model: the strobe kick on the ring (±0.31 LSB at slow in ``ring_strobe_kick.sp``), which
-is systematic and would take up most of the margin of the 0.9 mV case, and the rsil mismatch of
-the ring (about 0.1 mV). The settling residue enters the SNDR only, because the yield is a
-static figure.
+=====================================================  =========  ================================
+comparator sigma at the comparator                     yield      median of the worst DNL and INL
+=====================================================  =========  ================================
+none                                                   100%       0.164 and 0.211 LSB
+1.8 mV (0.9 mV at the input for a slope of 2.0 V/V)    100%       0.273 and 0.278 LSB
+3.0 mV                                                 81.5%      0.413 and 0.373 LSB
+5.45 mV, as measured                                   2%         0.720 and 0.591 LSB
+=====================================================  =========  ================================
+
+The model is less pessimistic than the budget's table. The table adds the worst static ring error
+to every transition and gives about 85% for the 0.9 mV comparator, where the model uses each
+transition's own static error and its own local ring slope and passes all 200 draws, and the
+median draw keeps its worst DNL and INL 0.22 LSB inside the limits. The model also carries the
+edge preamps through the folder curves, with a sigma of 3.39 mV (seed 1) and 3.60 mV (seed 2) at
+slow from its own runs, against the budget's 2.39 mV at tt.
+
+Two terms of the budget are not in the model. The strobe kick on the ring (±0.31 LSB at slow in
+``ring_strobe_kick.sp``) is systematic and, by the budget's own reckoning, takes up to 0.3 LSB off
+the margins of the 0.9 mV case. The rsil mismatch of the ring is about 0.1 mV. The settling
+residue enters the SNDR only, because the yield is a static figure.
 
 What the model leaves out
 -------------------------
@@ -231,4 +267,24 @@ first clock edge after the 12 settling cycles plus the 0.22 ns sampling delay), 
 mismatch. PARAMETERS is the parameter file of a tt run without a seed, in which every offset
 sigma comes out as zero.
 
-FILL_TT
+The tt run (``python3 -m hoofold.model --corner tt --jobs 2``, schematic cells, no seed, run
+``build/model/tt``) took 810 s of CPU. Its chain and edge sigmas come out as zero, and its
+comparator sigma as 0.12 mV, a spread at the 0.25 mV resolution of the bisection. Without
+mismatch and at code 8 the model's static INL at tt is 0.102 LSB and its DNL 0.096 LSB, against
+INL +0.095/−0.089 LSB for ``front_static.sp`` at tt in the README. The figures for the power
+bench's record are:
+
+======================================  ==========  ==========  ==============================
+trim codes of P0 to P7                  SNDR (dB)   SFDR (dB)   ideal 6-bit quantizer, SNDR
+======================================  ==========  ==========  ==============================
+8 everywhere                            37.09       42.81       38.50
+9 7 8 8 8 8 8 8 (the tt ramp's codes)   38.30       45.72       38.50
+======================================  ==========  ==========  ==============================
+
+A record of 64 samples is short, and its SNDR depends on where the samples fall on the sine. With
+the codes of the tt ramp, moving the sampling instant from 0.22 ns to 0 or 0.5 ns after the clock
+edge gives 36.26 and 36.02 dB on the model, and 37.33 and 38.84 dB for an ideal quantizer. The
+comparison with the transistors' record must therefore use that record's own sampling instant,
+which the power bench does not print, and we have not made it. Note that the model at tt carries
+no strobe kick, which ``ring_strobe_kick.sp`` puts at ±0.3 LSB at tt, so we expect it to read
+higher than the transistors.
