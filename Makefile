@@ -12,7 +12,7 @@ VENV := build/venv
 VPYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist setup test pytest signoff demo review static crossings clean layout extract
+.PHONY: all netlist setup test pytest signoff demo review static crossings clean layout extract model sequencer agreement
 
 all: netlist
 
@@ -105,3 +105,16 @@ demo: setup netlist extract
 
 clean:
 	rm -rf build
+
+# The model's block runs and figures at slow, the sequencer's benches and flow, and the
+# agreement of model and transistors, each run by hand as signoff runs it
+model: setup netlist layout extract
+	$(VPYTHON) -m hoofold.model --corner slow --seed 1 --jobs 2
+
+sequencer: setup
+	$(VPYTHON) -m hoofold.sequencer bench
+	$(VPYTHON) -m hoofold.sequencer reset
+	$(VPYTHON) -m hoofold.sequencer flow
+
+agreement: setup netlist layout extract
+	$(VPYTHON) -m hoofold.agreement --corner tt --seed $(or $(SEED),1)
