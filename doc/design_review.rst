@@ -105,7 +105,9 @@ Plan review
        the time.
      - medium
      - Design for 99.75%; INL against the least-squares line.
-     - linearity_yield row, not built yet (signoff/pending).
+     - linearity_yield row of the model (``python3 -m hoofold.model``), INL against the
+       least-squares line: 2% and 3.5% at slow for seeds 1 and 2, against 99%, because of
+       the comparator's offset (signoff/pending).
    * - R10
      - 400 cycles at 6 to 8 s each exceeded signoff's 30-minute default.
      - medium
@@ -286,9 +288,13 @@ it (V). Each finding below names the run that covers it in this cut.
        38.5 dB for an ideal quantizer on the same samples.
      - high
      - The chain settles to 0.1 LSB at the strobe, and the model carries the residue.
-     - Comes with the model, which the power bench's record is compared with
-       (signoff/pending, model and sndr). chain_step at slow still leaves 2.76 mV
-       (R2 above).
+     - The power bench now converts one coherent record of 64 samples at 121 MHz from its
+       two windows and prints its SNDR: 37.37 dB and SFDR 46.67 dB at tt, no mismatch, all
+       codes at 8 (run on ce73a1a). The model on the same record gives 37.09 dB
+       (``python3 -m hoofold.model power`` with the tt parameters, doc/model.rst), 0.28 dB
+       apart. At slow the model gives 34.43 and 34.56 dB (median of 100 draws, seeds 1
+       and 2), so the sndr row is met with about 0.5 dB of room. chain_step at slow still
+       leaves 2.76 mV (R2 above).
    * - V1
      - Mismatch draws follow a netlist's device order, so a block deck or the chain gives
        a device other draws than the whole core for the same seed.
