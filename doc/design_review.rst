@@ -73,7 +73,11 @@ Plan review
      - high
      - The model takes the seed's own figures, and the tap crossings come from the
        folder transfer curve.
-     - model_agreement row, not built yet (signoff/pending). See also case S3 below.
+     - model_agreement row: ``python3 -m hoofold.agreement`` feeds the model the
+       comparator offsets and preamp crossing shifts of block runs at the seed's own draws,
+       copied device by device from the whole converter's deck with ``show``. On seed 1 at
+       tt the largest difference is 0.96 LSB against 0.15, after three recorded attempts
+       (``doc/notes/agreement-attempts.md``). Open, in signoff/pending.
    * - R6
      - A search that stopped on either side of the tap left a two-sided residual
        (sigma s/√3) and raised INL from 1.6 to 2.1 mV.
@@ -85,8 +89,9 @@ Plan review
        finish, and the flip direction inverts for P4 to P7.
      - medium
      - Stop at code 0 or 15 with a saturation flag, sign set by the fold.
-     - The bench search stops at 0 and 15, flags it and takes the sign from the
-       fold. The sequencer cases and the logic fault wait for trim_seq.
+     - ``rtl/trim_seq.sv`` stops at 0 and 15 with a flag and takes the sign from the fold.
+       sequencer_bench has cases at both ends and both folds (failures 0), and the planted
+       fault counter_wraps, a counter that wraps, gives 77 failures there.
    * - R8
      - At cold the step was 2.00 to 2.04 mV for a 2.6 mV typical step, so the range
        was 15.0 mV with no margin.
@@ -163,15 +168,22 @@ Three more cases were found by reading the plan. Each held for the plan as writt
      - high
      - FINE is read on the CLK rising edge two cycles after a code is applied, and
        ``make trim`` runs trim_seq through d_cosim against the transistor chain.
-     - The bench search reads FINE at that edge. trim_seq and ``make trim`` are not
-       built yet (signoff/pending).
+     - trim_seq registers FINE on the falling edge 6 ns after its sample and judges a code
+       on the sample after its settling sample, three clocks a code
+       (``doc/notes/sequencer-code-timing.md``). sequencer_bench gives a sample less than a
+       period after a change the wrong decision, and the earlier RTL that judged the
+       settling sample fails it with 1,074 failures. ``make trim`` runs trim_seq in d_cosim
+       against the transistor chain.
    * - S2
      - The serial trim output had no marked first bit, so a tester that counts back
        from TRIM_DONE one clock off reads every code shifted by a bit (code 8 read as 4).
      - medium
      - TRIM_SO idles low, sends a start bit of 1 and then the 40 bits, and TRIM_DONE
        rises on the clock after the last bit.
-     - Not built yet: the rule stands in the trim_seq row of signoff/pending.
+     - trim_seq sends the start bit, the 32 code bits and the 8 flags, idles low and
+       raises TRIM_DONE on the clock after the last bit. sequencer_bench checks the frame
+       and its timing, and ``make trim`` decodes it from the transistor run and fails on a
+       frame it cannot decode.
    * - S3
      - The agreement run fed the model the preamp crossings of the very sweep it is
        compared with, so a model error in preamp offsets, or a wrong slope for the
@@ -179,7 +191,9 @@ Three more cases were found by reading the plan. Each held for the plan as writt
      - medium
      - Model parameters come from block runs of the seed's own device draws, and
        comparator offsets are kept in both sets of transition levels.
-     - Not built yet: the rule stands in the model_agreement row of signoff/pending.
+     - The agreement bench never uses its transistor sweep on the model side. The
+       comparator offsets enter the model's levels, and the transistors have them by
+       construction. The row is still missed (0.96 LSB on seed 1, R5 above).
 
 Review of the first landing
 ---------------------------
@@ -294,8 +308,11 @@ it (V). Each finding below names the run that covers it in this cut.
        a device other draws than the whole core for the same seed.
      - high
      - Every mismatch figure comes from the deck it is applied to or compared with.
-     - Comes with the model and the sequencer (signoff/pending, model_agreement and
-       trim_seq). The residual bench runs its search and its bisection in one deck.
+     - The residual bench runs the sequencer's search and its bisection in one deck. The
+       agreement bench copies every device's drawn delvto, factuo, w and l (and each
+       resistor's nsmm_rsh, nsmm_w and nsmm_l) from a deck of the whole converter into its
+       block decks, and checks in each bisection run that four devices show the same draw
+       as that deck.
    * - V2
      - A Monte Carlo of the plan's terms gave 27% yield with the measured comparator.
      - high
@@ -307,13 +324,19 @@ it (V). Each finding below names the run that covers it in this cut.
        located a transition only to ±0.11 LSB.
      - high
      - About 20,000 s of CPU for the whole run; the agreement bench prints its resolution.
-     - ``doc/cost.rst`` and L6 for the CPU. The agreement bench comes with the model.
+     - ``doc/cost.rst`` and L6 for the CPU. The agreement bench bisects every transition in
+       a window of ±0.45 LSB around a first guess from its block runs with five halvings
+       (0.028 LSB), falls back to ±1.5 LSB and seven halvings where the guess misses, and
+       prints its resolution. Seed 1 at tt took 3,960 s of CPU.
    * - V4
      - FINE is out 3.9 ns after its sampling edge at slow, 0.1 ns before the next rising
        edge.
      - medium
      - The sequencer registers FINE on the falling edge 6 ns after its sampling edge.
-     - Comes with the sequencer (signoff/pending, trim_seq and sequencer_slack_slow).
+     - trim_seq registers FINE on the falling edge. The stock flow run of
+       ``python3 -m hoofold.sequencer flow`` gives 0.236 ns of slack at slow and 0.070 ns at
+       fast with a 5% derate, both hold on the reset synchroniser; setup on FINE at slow is
+       0.552 ns.
    * - V5
      - A 3% sampling gain error would spend 10.5 mV of the trim range at P0 and P7.
      - medium

@@ -143,14 +143,17 @@ def advance(time_expression):
     return [f"let until = {time_expression}", "delete all", "stop when time > $&until", "resume"]
 
 
-# The decision of a sample is out 3.3 ns after its edge at tt and 3.9 ns at slow, so the
-# search reads it half a nanosecond after the next edge and puts the next code on then.
-SEARCH_READ_AFTER_EDGE = 0.5e-9
+# As trim_seq does, the search puts a code on at a falling edge of CLK, lets the sample after
+# it settle, and reads the decision of the sample after that on the falling edge 6 ns after
+# its sampling edge, three clocks after the change, where it puts the next code on.
+SEARCH_READ_AFTER_EDGE = 2e-9
+SEARCH_CLOCKS = 3
 
 
 def search_control(setup, k):
-    """The sequencer's search for Pk: each code settles one cycle and is read on the next. It keeps
-    the lowest code that puts the crossing at or above the tap, and stops at code 0 or 15 with a flag."""
+    """trim_seq's search for Pk: each code settles one cycle and is judged on the next sample. It
+    keeps the lowest code that puts the crossing at or above the tap, and stops at code 0 or 15
+    with a flag."""
     vdd = setup.vdd
     comparator = observing_comparator(k)
     above = f"1 - bit" if rising(k) else "bit"
@@ -159,7 +162,7 @@ def search_control(setup, k):
     lines += ["let code = 8", "let direction = 0", "let done = 0", "let flag = 0", "let steps = 0",
               "while done eq 0"]
     lines += ["  " + line for line in code_alters(k, "code", vdd)]
-    lines += ["  let edge = edge + 2*period"] + ["  " + line for line in advance(f"edge + {SEARCH_READ_AFTER_EDGE}")]
+    lines += [f"  let edge = edge + {SEARCH_CLOCKS}*period"] + ["  " + line for line in advance(f"edge + {SEARCH_READ_AFTER_EDGE}")]
     lines += [f"  let bit = v(fine{comparator})[length(time)-1] gt {vdd / 2}",
               f"  let above = {above}",
               "  let steps = steps + 1",
