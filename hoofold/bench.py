@@ -70,10 +70,19 @@ class Setup:
             self.includes = f'.include "{self.folder / "header.spice"}"\n.include "{self.folder / "cells.spice"}"\n'
         kit = spice.pdk_root() / spice.KIT_CELLS
         self.includes += f'.include "{kit}"\n'
-        self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n' for name in ("hoofold_core.spice", "comparator_load.spice"))
+        self.includes += "".join(f'.include "{ROOT / "spice" / name}"\n'
+                                 for name in ("hoofold_core.spice", "comparator_load.spice", "hoofold.spice"))
 
     def deck(self, title, body):
         return f"* {title}\n{self.includes}.options {INTEGRATION} klu rshunt={RSHUNT}\n{body}\n.end\n"
+
+
+# Tops that carry the sequencer, and the path of the core inside each
+SEQUENCER_TOPS = {"hoofold_chain_top": "xdut.xchain", "hoofold": "xdut.xcore"}
+
+
+def core_path(top):
+    return SEQUENCER_TOPS.get(top, "xdut")
 
 
 def stimulus(setup, top, source=None, clock="run"):
@@ -114,25 +123,26 @@ def stimulus(setup, top, source=None, clock="run"):
     for index in range(32):
         level = vdd if index % 4 == 3 else 0
         lines += [f"vtrim{index} trim{index}_source 0 dc {level}", f"rtrim{index} trim{index}_source TRIM{index} 1k"]
-    for name in ("cal_en", "cal_sel0", "cal_sel1", "cal_sel2"):
-        lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name.upper()} 1k"]
-    pins = ["INP INN REFT REFB IBIAS CLK", " ".join(f"TRIM{i}" for i in range(32)), "CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2"]
-    if top == "hoofold_chain":
+    pins = ["INP INN REFT REFB IBIAS CLK", " ".join(f"TRIM{i}" for i in range(32))]
+    if top in SEQUENCER_TOPS:
+        lines += ["", "* trim mode off, through 1 kohm", "vtrim_en trim_en_source 0 dc 0", "rtrim_en trim_en_source TRIM_EN 1k"]
+        pins.append("TRIM_EN")
+    else:
+        for name in ("cal_en", "cal_sel0", "cal_sel1", "cal_sel2"):
+            lines += [f"v{name} {name}_source 0 dc 0", f"r{name} {name}_source {name.upper()} 1k"]
+        pins.append("CAL_EN CAL_SEL0 CAL_SEL1 CAL_SEL2")
+    if top in ("hoofold_chain", "hoofold_chain_top"):
         pins.append("FINE0 FINE8 FINE16 FINE24")
     else:
         pins.append(" ".join(f"FINE{i}" for i in range(32)) + " COARSE")
+    if top in SEQUENCER_TOPS:
+        pins.append("TRIM_SO TRIM_DONE")
     pins.append("VDDA VDDD VSS")
-    lines += ["", "xdut " + "\n+ ".join(pins) + f" {top}"]
+    instance = "xdut " + "\n+ ".join(pins) + f" {top}"
+    if top in SEQUENCER_TOPS:
+        instance += f" vdd={vdd}"
+    lines += ["", instance]
     return "\n".join(lines)
-
-
-def code_alters(k, code_expression, vdd):
-    """Control lines that put a code on the trim pins of Pk."""
-    bits = [f"({code_expression} - 2*floor(({code_expression})/2))",
-            f"(floor(({code_expression})/2) - 2*floor(({code_expression})/4))",
-            f"(floor(({code_expression})/4) - 2*floor(({code_expression})/8))",
-            f"floor(({code_expression})/8)"]
-    return [f"alter vtrim{4 * k + b} dc = {vdd}*{bit}" for b, bit in enumerate(bits)]
 
 
 def fixed_code_alters(k, code, vdd):
@@ -141,64 +151,6 @@ def fixed_code_alters(k, code, vdd):
 
 def advance(time_expression):
     return [f"let until = {time_expression}", "delete all", "stop when time > $&until", "resume"]
-
-
-# The decision of a sample is out 3.3 ns after its edge at tt and 3.9 ns at slow, so the
-# search reads it half a nanosecond after the next edge and puts the next code on then.
-SEARCH_READ_AFTER_EDGE = 0.5e-9
-
-
-def search_control(setup, k):
-    """The sequencer's search for Pk: each code settles one cycle and is read on the next. It keeps
-    the lowest code that puts the crossing at or above the tap, and stops at code 0 or 15 with a flag."""
-    vdd = setup.vdd
-    comparator = observing_comparator(k)
-    above = f"1 - bit" if rising(k) else "bit"
-    lines = [f"* search of P{k}", "alter vcal_en dc = " + str(vdd)]
-    lines += [f"alter vcal_sel{b} dc = {vdd if k >> b & 1 else 0}" for b in range(3)]
-    lines += ["let code = 8", "let direction = 0", "let done = 0", "let flag = 0", "let steps = 0",
-              "while done eq 0"]
-    lines += ["  " + line for line in code_alters(k, "code", vdd)]
-    lines += ["  let edge = edge + 2*period"] + ["  " + line for line in advance(f"edge + {SEARCH_READ_AFTER_EDGE}")]
-    lines += [f"  let bit = v(fine{comparator})[length(time)-1] gt {vdd / 2}",
-              f"  let above = {above}",
-              "  let steps = steps + 1",
-              "  if direction eq 0",
-              "    if above eq 1",
-              "      let direction = 1",
-              "    else",
-              "      let direction = 2",
-              "    end",
-              "  end",
-              "  if direction eq 1",
-              "    if above eq 1",
-              "      if code eq 0",
-              "        let flag = 1",
-              "        let done = 1",
-              "      else",
-              "        let code = code - 1",
-              "      end",
-              "    else",
-              "      let code = code + 1",
-              "      let done = 1",
-              "    end",
-              "  else",
-              "    if above eq 1",
-              "      let done = 1",
-              "    else",
-              "      if code eq 15",
-              "        let flag = 1",
-              "        let done = 1",
-              "      else",
-              "        let code = code + 1",
-              "      end",
-              "    end",
-              "  end",
-              "end"]
-    lines += code_alters(k, "code", vdd)
-    lines += [f"let code_p{k} = code", f"let flag_p{k} = flag", f"let steps_p{k} = steps",
-              f"echo trim_code_p{k} = $&code", f"echo trim_flag_p{k} = $&flag", f"echo trim_steps_p{k} = $&steps"]
-    return lines
 
 
 def timing_vectors():
@@ -211,32 +163,137 @@ def start_transient():
     return ["stop when time > $&edge", tran(FIRST_EDGE + 400 * PERIOD)]
 
 
-def searches(setup):
-    lines = []
-    for k in range(PREAMPS):
-        lines += search_control(setup, k)
+# trim search on the sequencer
+
+# The deck looks at the pins half a nanosecond after each rising edge. TRIM_SO, TRIM_DONE and
+# CAL_EN change on falling edges, so they are steady there.
+PIN_READ_AFTER_EDGE = 0.5e-9
+
+# Reset release, at most 9 codes of 2 cycles for each preamp, and some slack
+SEARCH_CYCLES = 8 + PREAMPS * 9 * 2
+FRAME_BITS = 41
+FRAME_CYCLES = FRAME_BITS + 2
+SEQUENCER_MODEL = ROOT / "build" / "cosim" / "trim_seq_cosim.spice"
+
+
+class FrameError(SpiceError):
+    pass
+
+
+def decode_frame(so, done):
+    """Codes and flags of P0 to P7 from TRIM_SO and TRIM_DONE sampled once a clock from any time
+    before the frame. The frame is a start bit of 1, 32 code bits and 8 flags, P0 first and LSB
+    first, and TRIM_DONE rises on the clock after the last bit."""
+    so, done = [int(bit) for bit in so], [int(bit) for bit in done]
+    if len(so) != len(done):
+        raise ValueError("TRIM_SO and TRIM_DONE need one sample each a clock")
+    start = next((index for index, bit in enumerate(so) if bit), None)
+    rise = next((index for index, bit in enumerate(done) if bit), None)
+    if start is None or (rise is not None and rise <= start):
+        where = "before TRIM_DONE rose" if rise is not None else f"in {len(so)} clocks"
+        raise FrameError(f"no start bit on TRIM_SO {where}")
+    if rise is not None and rise < start + FRAME_BITS:
+        raise FrameError(f"TRIM_DONE rose after {rise - start} of the {FRAME_BITS} frame bits")
+    if len(so) < start + FRAME_BITS:
+        raise FrameError(f"the frame stops after {len(so) - start} of its {FRAME_BITS} bits")
+    if rise != start + FRAME_BITS:
+        raise FrameError(f"TRIM_DONE missing on the clock after the last of the {FRAME_BITS} frame bits")
+    bits = so[start + 1:start + FRAME_BITS]
+    codes = [sum(bits[4 * k + b] << b for b in range(4)) for k in range(PREAMPS)]
+    return codes, bits[4 * PREAMPS:]
+
+
+def start_trim_mode(setup):
+    return ["* trim mode", f"alter vtrim_en dc = {setup.vdd}"]
+
+
+def wait_control(setup, node, level, limit, name):
+    """Step one clock at a time until the node is high (level 1) or low (level 0), for at most
+    limit clocks. The deck prints NAME_seen and NAME_cycles."""
+    compare = "gt" if level else "lt"
+    lines = [f"* wait for {node} {'high' if level else 'low'}", f"let {name}_cycles = 0", "let waiting = 1",
+             "while waiting eq 1", "  let edge = edge + period"]
+    lines += ["  " + line for line in advance(f"edge + {PIN_READ_AFTER_EDGE}")]
+    lines += [f"  let {name}_cycles = {name}_cycles + 1",
+              f"  let {name}_seen = v({node})[length(time)-1] {compare} {setup.vdd / 2}",
+              f"  if {name}_seen eq 1",
+              "    let waiting = 0",
+              "  end",
+              f"  if {name}_cycles ge {limit}",
+              "    let waiting = 0",
+              "  end",
+              "end",
+              f"echo {name}_seen = $&{name}_seen",
+              f"echo {name}_cycles = $&{name}_cycles"]
     return lines
 
 
-def parse_search(text):
-    found = spice.figures(text)
-    codes, flags = [], []
+def check_wait(found, name, what):
+    if found.get(f"{name}_seen") != 1:
+        cycles = found.get(f"{name}_cycles")
+        raise SpiceError(f"{what}" + (f" within {int(cycles)} clocks" if cycles is not None else ", the deck stopped before it"))
+
+
+def dac_code_control(setup):
+    """Print the code on each preamp's DAC pins as dac_code_pK."""
+    lines = ["* codes on the DAC pins"]
     for k in range(PREAMPS):
-        if f"trim_code_p{k}" not in found:
-            raise SpiceError(f"the search printed no code for P{k}")
-        codes.append(int(round(found[f"trim_code_p{k}"])))
-        flags.append(int(round(found[f"trim_flag_p{k}"])))
-    return codes, flags
+        bits = [f"{1 << b}*(v(xdut.dac{4 * k + b})[length(time)-1] gt {setup.vdd / 2})" for b in range(4)]
+        lines += [f"let dac_code_p{k} = " + " + ".join(bits), f"echo dac_code_p{k} = $&dac_code_p{k}"]
+    return lines
+
+
+def dac_saves():
+    return " ".join(f"v(xdut.dac{i})" for i in range(32))
+
+
+def frame_samples(setup, path):
+    """TRIM_SO and TRIM_DONE from a wrdata file, read after each rising edge from the start of
+    trim mode on."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"cannot read the frame {path}: {error}") from None
+    if table.shape[1] != 4 or table.shape[0] < 2:
+        raise SpiceError(f"{path} holds {table.shape[1]} columns and {table.shape[0]} rows, not TRIM_SO and TRIM_DONE")
+    time, so, done = table[:, 0], table[:, 1], table[:, 3]
+    first = FIRST_EDGE + WARMUP_CYCLES * PERIOD + PIN_READ_AFTER_EDGE
+    reads = np.arange(first, time[-1] + 1e-12, PERIOD)
+    return np.interp(reads, time, so) > setup.vdd / 2, np.interp(reads, time, done) > setup.vdd / 2
+
+
+def check_dac_codes(found, codes):
+    """The codes of the frame must be those that were on the DACs."""
+    held = [found.get(f"dac_code_p{k}") for k in range(PREAMPS)]
+    if None in held:
+        raise SpiceError("the deck printed no DAC code for " + ", ".join(f"P{k}" for k in range(PREAMPS) if held[k] is None))
+    if [int(round(code)) for code in held] != list(codes):
+        raise SpiceError(f"the frame gives codes {' '.join(map(str, codes))} but the DACs held "
+                         + " ".join(str(int(round(code))) for code in held))
+
+
+def run_sequencer(setup, deck, folder, name, minutes):
+    """Run a deck that holds the sequencer. A missing library is only a warning to ngspice,
+    which then simulates the bridges with no model behind them."""
+    if not SEQUENCER_MODEL.is_file():
+        raise SpiceError(f"no {SEQUENCER_MODEL} (run make cosim)")
+    text = spice.run(deck, folder, name, minutes)
+    if "d_cosim failed" in text or "Cannot open shared library" in text:
+        raise SpiceError(f"ngspice could not load the sequencer, see {Path(folder) / (name + '.log')}")
+    return text
 
 
 def run_search(setup):
-    """Trim codes of P0 to P7 from the sequencer's search on the short netlist."""
-    body = stimulus(setup, "hoofold_chain")
-    body += "\n.save v(fine0) v(fine8) v(fine16) v(fine24)\n"
-    control = ["set noaskquit"] + timing_vectors() + start_transient() + searches(setup)
+    """Trim codes and flags of P0 to P7 from the sequencer's search on the short netlist."""
+    body = stimulus(setup, "hoofold_chain_top") + "\n.save v(trim_so) v(trim_done)\n"
+    control = ["set noaskquit"] + timing_vectors() + start_transient() + start_trim_mode(setup)
+    control += wait_control(setup, "trim_done", 1, SEARCH_CYCLES + FRAME_CYCLES, "done")
+    control += ["wrdata frame.txt v(trim_so) v(trim_done)"]
     deck = setup.deck("trim search on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    text = spice.run(deck, setup.folder / "search", "search", minutes=60)
-    return parse_search(text)
+    folder = setup.folder / "search"
+    found = spice.figures(run_sequencer(setup, deck, folder, "search", minutes=60))
+    check_wait(found, "done", "TRIM_DONE did not rise")
+    return decode_frame(*frame_samples(setup, folder / "frame.txt"))
 
 
 def print_figures(figures):
@@ -292,7 +349,7 @@ def sweep_source():
     return "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
 
 
-def sweep_control(setup, code, name, taps=False):
+def sweep_control(setup, code, name, taps=False, core="xdut"):
     """One quasi-static sweep with every trimmed preamp at one code. It writes the input, the
     four observed ring differences and, with taps, the tap pair levels to NAME.txt."""
     lines = []
@@ -302,19 +359,19 @@ def sweep_control(setup, code, name, taps=False):
     lines += [f"tran {TRAN_STEP} {stop:.6e} 0 {SWEEP_MAX_STEP}", "let vin = v(inp_source) - v(cm)"]
     columns = ["vin"]
     for node in (0, 8, 16, 24):
-        lines.append(f"let ring{node} = v(xdut.tp{node}) - v(xdut.tn{node})")
+        lines.append(f"let ring{node} = v({core}.tp{node}) - v({core}.tn{node})")
         columns.append(f"ring{node}")
     if taps:
         for k in range(PREAMPS):
-            lines.append(f"let tap{k} = v(xdut.xfront.ta{k + 1}) - v(xdut.xfront.tb{k + 1})")
+            lines.append(f"let tap{k} = v({core}.xfront.ta{k + 1}) - v({core}.xfront.tb{k + 1})")
             columns.append(f"tap{k}")
     return lines + [f"wrdata {name}.txt " + " ".join(columns)]
 
 
-def sweep_saves(taps=False):
-    saves = ["v(inp_source)", "v(cm)"] + [f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)]
+def sweep_saves(taps=False, core="xdut"):
+    saves = ["v(inp_source)", "v(cm)"] + [f"v({core}.tp{node}) v({core}.tn{node})" for node in (0, 8, 16, 24)]
     if taps:
-        saves += [f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)]
+        saves += [f"v({core}.xfront.ta{tap}) v({core}.xfront.tb{tap})" for tap in range(1, 9)]
     return ".save " + " ".join(saves) + "\n"
 
 
@@ -351,21 +408,26 @@ def sweep_crossings(path, taps=False):
     return crossings, lags, levels
 
 
-def run_sweeps(setup, codes, folder, title, taps=False):
-    """Quasi-static sweeps of the short netlist, one deck for each code, side by side."""
-    body = stimulus(setup, "hoofold_chain", sweep_source(), clock="track") + "\n" + sweep_saves(taps)
+def run_sweeps(setup, codes, folder, title, taps=False, top="hoofold_chain"):
+    """Quasi-static sweeps of the short netlist, one deck for each code, side by side. With the
+    sequencer's top the tester's TRIM pins reach the DACs through it, in its reset."""
+    core = core_path(top)
+    body = stimulus(setup, top, sweep_source(), clock="track") + "\n" + sweep_saves(taps, core)
 
     def sweep(code):
-        control = ["set noaskquit"] + sweep_control(setup, code, f"sweep_c{code}", taps)
+        control = ["set noaskquit"] + sweep_control(setup, code, f"sweep_c{code}", taps, core)
         deck = setup.deck(f"{title}, code {code}", body + "\n.control\n" + "\n".join(control) + "\n.endc")
-        spice.run(deck, Path(folder) / f"c{code}", "sweeps", minutes=30)
+        if top in SEQUENCER_TOPS:
+            run_sequencer(setup, deck, Path(folder) / f"c{code}", "sweeps", minutes=30)
+        else:
+            spice.run(deck, Path(folder) / f"c{code}", "sweeps", minutes=30)
         return sweep_crossings(Path(folder) / f"c{code}" / f"sweep_c{code}.txt", taps)
 
     with ThreadPoolExecutor(len(codes)) as pool:
         return dict(zip(codes, pool.map(sweep, codes)))
 
 
-def bisection_loop(setup, k, steps):
+def bisection_loop(setup, k, steps, core="xdut"):
     """Each step reads the held difference in mid-hold and the decision after the strobe,
     and keeps the held level of the last step on each side of the crossing."""
     comparator = observing_comparator(k)
@@ -375,7 +437,7 @@ def bisection_loop(setup, k, steps):
              "  alter vdiff dc = middle/2",
              "  let edge = edge + period"]
     lines += ["  " + line for line in advance(f"edge + {HOLD_PROBE_AFTER_EDGE}")]
-    lines += ["  let held = v(xdut.xfront.hp)[length(time)-1] - v(xdut.xfront.hn)[length(time)-1]"]
+    lines += [f"  let held = v({core}.xfront.hp)[length(time)-1] - v({core}.xfront.hn)[length(time)-1]"]
     lines += ["  " + line for line in advance(f"edge + {READ_AFTER_EDGE}")]
     lines += [f"  let bit = v(fine{comparator})[length(time)-1] gt {setup.vdd / 2}",
               f"  if {input_above} eq 1",
@@ -390,15 +452,17 @@ def bisection_loop(setup, k, steps):
     return lines
 
 
-def bisection_control(setup, k):
+def bisection_control(setup, k, core="xdut", tap=None):
     """Bisection of the trimmed crossing of Pk at the converter's input, through the external
-    path, around its tap pair level. The input changes during track, after the previous decision
-    is out, so each step takes one cycle. The held difference at the crossing is kept as well."""
-    window = lambda bounds: [f"let low = ($tap_p{k} + {bounds[0]})/1000", f"let high = ($tap_p{k} + {bounds[1]})/1000",
+    path, around its tap pair level (mV, the variable tap_pK unless given). The input changes
+    during track, after the previous decision is out, so each step takes one cycle. The held
+    difference at the crossing is kept as well."""
+    tap = tap or f"$tap_p{k}"
+    window = lambda bounds: [f"let low = ({tap} + {bounds[0]})/1000", f"let high = ({tap} + {bounds[1]})/1000",
                              "let first_low = low", "let first_high = high", "let held_low = 0", "let held_high = 0"]
-    lines = [f"* bisection of P{k}"] + window(NEAR_WINDOW_MV) + bisection_loop(setup, k, NEAR_STEPS)
+    lines = [f"* bisection of P{k}"] + window(NEAR_WINDOW_MV) + bisection_loop(setup, k, NEAR_STEPS, core)
     lines += ["let outside = (low eq first_low) + (high eq first_high)", "if outside gt 0"]
-    lines += ["  " + line for line in window(WIDE_WINDOW_MV) + bisection_loop(setup, k, WIDE_STEPS)]
+    lines += ["  " + line for line in window(WIDE_WINDOW_MV) + bisection_loop(setup, k, WIDE_STEPS, core)]
     lines += ["end",
               f"let crossing_p{k} = 1000*(low + high)/2",
               f"let held_crossing_p{k} = 1000*(held_low + held_high)/2",
@@ -409,27 +473,41 @@ def bisection_control(setup, k):
     return lines
 
 
+def residual_saves(core):
+    saves = ["v(fine0) v(fine8) v(fine16) v(fine24)", f"v({core}.xfront.hp) v({core}.xfront.hn)",
+             "v(trim_so) v(trim_done) v(xdut.cal_en)", dac_saves()]
+    return ".save " + " ".join(saves) + "\n"
+
+
 def residual(setup):
-    body = stimulus(setup, "hoofold_chain") + "\n.save v(fine0) v(fine8) v(fine16) v(fine24) v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
-        " ".join(f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)) + " " + \
-        " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
+    top = "hoofold_chain_top"
+    core = core_path(top)
     crossings, lags, taps = run_sweeps(setup, [8], setup.folder / "untrimmed", "untrimmed crossings on the short netlist",
-                                       taps=True)[8]
+                                       taps=True, top=top)[8]
     found = {f"tap_p{k}": taps[k] for k in range(PREAMPS)}
     found |= {f"untrimmed_crossing_p{k}": crossings[k] for k in range(PREAMPS)}
 
-    # The search runs the very same netlist with the same seed, so every device keeps its
-    # draw, and it takes the tap levels of the sweep as numbers.
+    # The sequencer runs on the very same netlist with the same seed, so every device keeps its
+    # draw, and the deck takes the tap levels of the sweep as numbers. The bisection starts when
+    # CAL_EN drops and runs while the frame shifts out with the search codes on the DACs.
     control = ["set noaskquit"] + [f"set tap_p{k} = {found[f'tap_p{k}']:.6f}" for k in range(PREAMPS)]
+    control += timing_vectors() + start_transient() + start_trim_mode(setup)
+    control += wait_control(setup, "xdut.cal_en", 1, 8, "search_start")
+    control += wait_control(setup, "xdut.cal_en", 0, SEARCH_CYCLES, "search_end")
+    control += dac_code_control(setup)
     for k in range(PREAMPS):
-        control += fixed_code_alters(k, 8, setup.vdd)
-    control += timing_vectors() + start_transient() + searches(setup) + ["alter vcal_en dc = 0"]
-    for k in range(PREAMPS):
-        control += bisection_control(setup, k)
+        control += bisection_control(setup, k, core)
+    control += wait_control(setup, "trim_done", 1, FRAME_CYCLES, "done")
+    control += ["wrdata frame.txt v(trim_so) v(trim_done)"]
+    body = stimulus(setup, top) + "\n" + residual_saves(core)
     deck = setup.deck("trim residual on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    text = spice.run(deck, setup.folder / "residual", "residual", minutes=60)
-    found |= spice.figures(text)
-    codes, flags = parse_search(text)
+    folder = setup.folder / "residual"
+    found |= spice.figures(run_sequencer(setup, deck, folder, "residual", minutes=60))
+    check_wait(found, "search_start", "CAL_EN did not rise in trim mode")
+    check_wait(found, "search_end", "the search did not end")
+    check_wait(found, "done", "TRIM_DONE did not rise")
+    codes, flags = decode_frame(*frame_samples(setup, folder / "frame.txt"))
+    check_dac_codes(found, codes)
     errors, held, untrimmed = [], [], []
     for k in range(PREAMPS):
         for name in (f"held_crossing_p{k}", f"input_crossing_p{k}", f"untrimmed_crossing_p{k}", f"tap_p{k}", f"unbracketed_p{k}"):
