@@ -169,8 +169,8 @@ def start_transient():
 # CAL_EN change on falling edges, so they are steady there.
 PIN_READ_AFTER_EDGE = 0.5e-9
 
-# Reset release, at most 9 codes of 2 cycles for each preamp, and some slack
-SEARCH_CYCLES = 8 + PREAMPS * 9 * 2
+# Reset release and at most 9 codes for each preamp, with room for 3 cycles a code
+SEARCH_CYCLES = 8 + PREAMPS * 9 * 3
 FRAME_BITS = 41
 FRAME_CYCLES = FRAME_BITS + 2
 SEQUENCER_MODEL = ROOT / "build" / "cosim" / "trim_seq_cosim.spice"

@@ -1,0 +1,35 @@
+# Trim on the sequencer: codes judged on the sample right after the change
+
+## Seen
+
+`make trim CORNER=tt SEED=3` (schematic, extracted trim_preamp, run build/trim/tt-s3 on
+trim_seq.sv of 8a4b26a) decoded a clean frame with codes 9 6 4 8 7 8 8 8 and no flags.
+The residual bench of the control-language search, run in the same worktree before the
+change (build/ref-s3), gave 5 6 4 8 7 8 11 8 for the same seed and corner. P0 was left
+10.7 mV above its tap, where the old search left it 0.2 mV above.
+
+## Cause
+
+The sequencer changes CAL_EN, CAL_SEL and the code on a falling edge and registers FINE
+on the falling edge two cycles later. That FINE belongs to the sample taken 2 ns after
+the change, at the end of the same track phase. A probe of the first 14 cycles of trim
+mode on the same seed (run build/speed/settle) shows how far that sample is from
+settled when the tap pair changes:
+
+| Sample | Time after the change | Held difference | Tap pair |
+|---|---|---|---|
+| First of P0 | 2 ns | −321.6 mV | −346.7 mV |
+| Second of P0 | 6 ns | −345.6 mV | −346.7 mV |
+| First of P1 | 2 ns | −259.0 mV | −247.6 mV |
+| Second of P1 | 6 ns | −247.3 mV | −247.6 mV |
+
+P0's first sample sat 25 mV above its tap, so code 8 was judged below and the search went
+up to 9. The control-language search read the sample taken 3.5 ns after its change, which
+was close enough for every preamp of this seed.
+
+## Fix
+
+Not made here, because the sequencer belongs to another branch. Judging the sample of
+the next cycle, as the architecture describes ("held for one settling cycle and read on
+the next"), means registering FINE on the falling edge three cycles after the change.
+That costs one more cycle a code. The deck and the frame decoding need no change for it.
