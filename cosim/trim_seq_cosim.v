@@ -1,9 +1,8 @@
-// trim_seq with its pins gathered into vectors for ngspice's d_cosim.
-//
-// The Verilator shim of d_cosim shifts a plain int into each port, so no vector may be wider
-// than 32 bits, and the pins are split into a control and a trim vector each way. Only the
-// four FINE bits that the sequencer reads are carried in, the others are tied low here.
+// trim_seq with its pins gathered into vectors for ngspice's d_cosim
 
+// The Verilator shim of d_cosim sets each port bit with a plain int shift, so no vector may
+// be wider than 32 bits. We split the pins into a control and a trim vector each way, and
+// carry in only the four FINE bits that the sequencer reads.
 module trim_seq_cosim (
     input  wire [5:0]  control_in,
     input  wire [31:0] trim_in,
