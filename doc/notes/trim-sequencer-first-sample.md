@@ -6,7 +6,12 @@
 trim_seq.sv of 8a4b26a) decoded a clean frame with codes 9 6 4 8 7 8 8 8 and no flags.
 The residual bench of the control-language search, run in the same worktree before the
 change (build/ref-s3), gave 5 6 4 8 7 8 11 8 for the same seed and corner. P0 was left
-10.7 mV above its tap, where the old search left it 0.2 mV above.
+10.7 mV above its tap, where the old search left it 0.2 mV above, and P6 6.3 mV below
+where the old one left it 1.9 mV above. The residual bench on the sequencer (run
+build/new-s3, same RTL) repeated these codes and errors to 0.01 mV, and its untrimmed
+crossings and tap levels agree with build/ref-s3 to 0.002 mV, so the draws are the same.
+The ramp's search on the sequencer at tt without mismatch (run build/new-search-tt, RTL
+of c8f40ed) gave 9 7 7 8 8 8 8 8 against 9 7 8 8 8 8 8 8 from the old search.
 
 ## Cause
 
