@@ -23,7 +23,7 @@ ain [CLK TRIM_EN FINE24 FINE16 FINE8 FINE0 TRIM31 TRIM30 TRIM29 TRIM28 TRIM27 TR
 + d_trim7 d_trim6 d_trim5 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0] threshold
 .model threshold adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
-* sequencer, model from make cosim; vlnggen puts the 6-bit vectors ahead of the 32-bit ones, MSB first
+* sequencer. vlnggen puts the 6-bit vectors ahead of the 32-bit ones, each MSB first.
 aseq [d_clk d_trim_en d_fine24 d_fine16 d_fine8 d_fine0 d_trim31 d_trim30 d_trim29 d_trim28
 + d_trim27 d_trim26 d_trim25 d_trim24 d_trim23 d_trim22 d_trim21 d_trim20 d_trim19 d_trim18
 + d_trim17 d_trim16 d_trim15 d_trim14 d_trim13 d_trim12 d_trim11 d_trim10 d_trim9 d_trim8
