@@ -27,6 +27,9 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(CURDIR)/$(@D) -N $(@F) $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line, see build/netlist/$*.log"; rm -f $@; exit 1; }
 
+# trim_seq for ngspice's d_cosim, and make trim
+include cosim/cosim.mk
+
 # Drawn trim_preamp from its Magic script
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SCRIPT := layout/trim_preamp.tcl
@@ -62,7 +65,7 @@ signoff: setup netlist layout
 # What CI runs: every configuration whole. signoff's verdicts decide, and the open items
 # are printed after them. The drawn cell's run takes about a minute and runs alongside the
 # converter's, and its log is printed once both have ended.
-test: setup netlist layout
+test: setup netlist layout cosim
 	$(VPYTHON) -m pytest -q tests
 	status=0; \
 	  signoff run signoff/trim_preamp.toml > build/trim_preamp.signoff.log 2>&1 & drawn=$$!; \
