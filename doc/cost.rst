@@ -24,6 +24,21 @@ Integration
      - the same, with ``tran 5p … 0 4n``: the clock stops in track and the input sweeps
        down to −410 mV, back, up to +410 mV and back at 2 mV a nanosecond
      - ``SWEEP_RATE``, ``SWEEP_MAX_STEP`` and ``sweep_control`` in ``hoofold/bench.py``
+   * - agreement, bisection of the whole core
+     - the converter's settings above; one sample a halving, read 3.5 ns after its edge
+     - ``hoofold/agreement.py`` (``bisection_control``)
+   * - agreement, comparators alone at the seed's draws
+     - Gear, ``reltol=2e-3``, ``tran 5p 11.5n 0 20p`` for each of ten halvings
+     - ``comparator_offsets`` in ``hoofold/agreement.py``
+   * - agreement, front crossings
+     - the static sweeps' settings, ±470 mV
+     - ``front_crossings`` in ``hoofold/agreement.py``
+   * - model block runs
+     - each deck's own, Gear with ``reltol=1e-4`` or ``1e-5`` (``doc/model.rst``)
+     - ``benches/model/*.sp``
+   * - trim_seq in d_cosim (make trim, residual_sequencer)
+     - the converter's settings; bridges and the model with 10 ps delays
+     - ``spice/hoofold.spice``
    * - trim_cell (``signoff/trim_preamp.toml``)
      - Gear, ``reltol=1e-4``, ``tran 5p 14n 0 20p``, two settling runs
      - ``benches/trim_cell.sp``
@@ -87,14 +102,15 @@ Cost of the converter benches
 
    * - bench
      - what it simulates
-     - measured (this session, shared machine)
+     - measured (shared machine)
    * - ramp
-     - the search on the short netlist (about 40 cycles), then 306 samples of the whole
+     - the search on the short netlist (three clocks a judged code, about 50 to 60
+       cycles), then 306 samples of the whole
        core in four runs side by side, each with three cycles of warm-up
      - 3,512 s of CPU and 30.3 minutes at tt, with a machine load of 7 to 13
    * - residual
-     - the static sweep at code 8 (about 210 points) in a deck of its own, then about 40
-       cycles of search and 32 cycles of bisection on the short netlist, 8 more cycles
+     - the static sweep at code 8 (about 210 points) in a deck of its own, then about 50
+       to 60 cycles of search and 32 cycles of bisection on the short netlist, 8 more cycles
        for each crossing outside the first window
      - 645 to 889 s of CPU a seed at tt (seeds 7, 10, 11, 13, 14, 16, 18, 19 and 20,
        machine load 7 to 13)
@@ -105,11 +121,26 @@ Cost of the converter benches
        VBT that were later reverted; 79 to 98 s at tt, cold and fast in one deck on the
        landed cells
    * - power
-     - two runs of 32 cycles of the whole core side by side, each averaging the supplies
-       over its last 20
+     - two runs of 45 cycles of the whole core side by side, each averaging the supplies
+       over 32 cycles after 12 of settling and converting those 32 samples
      - 1,156 s of CPU and 9.9 minutes for two runs of 40 cycles (20 settling) at tt on
        the cells with the tail on VBT, machine load 3 to 4, before the settling went to
        12 cycles
+   * - agreement
+     - a deck that only loads the whole core and shows every device's draw, the 32
+       comparators alone and two front sweeps (the seed's draws and none) side by side with
+       the model's front_curves run, then 63 transitions of five halvings on the whole core
+       in four parts side by side (about 85 cycles each), and a part of seven halvings for
+       any transition outside its first window
+     - 3,796 s of CPU and 20.3 minutes at tt, seed 1 (run build/bench/agreement-tt-s1b on
+       7caea30, two transitions in the wide part, machine load 4 to 6)
+   * - model
+     - eight block decks, at most three side by side, then the Python model
+     - 938 and 966 s of CPU at slow, seeds 1 and 2 (``doc/model.rst``)
+   * - sequencer_bench, sequencer_reset, sequencer_flow
+     - Verilator and Icarus runs of trim_seq, and the stock flow on two threads
+     - under a minute for the two logic benches; about 4 minutes of wall time for the flow
+       (``doc/sequencer.rst``)
    * - trim_cell
      - DC sweeps and two 14 ns runs of one trim_preamp with its neighbours
      - about 1 minute of CPU for the whole ``signoff run signoff/trim_preamp.toml``

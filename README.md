@@ -60,9 +60,10 @@ linearity row out of reach until each comparator gets an offset correction of it
 ## Set-up and use
 
 The project needs the tools of this machine: ngspice 45 with the IHP SG13G2 kit in
-`$PDK_ROOT/ihp-sg13g2`, xschem, Magic, KLayout and netgen, Python 3.11, and `signoff`,
-the project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends
-in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`.
+`$PDK_ROOT/ihp-sg13g2`, xschem, Magic, KLayout and netgen, Verilator, Icarus Verilog,
+Yosys and the stock OpenROAD flow in `$FLOW_HOME`, Python 3.11, and `signoff`, the
+project's sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off. A
+run that ends in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -70,15 +71,19 @@ in `SIGNOFF OPEN` has failed only rows that stand in `signoff/pending`.
 | `make test` | what CI runs: the Python tests, then `signoff run` on `signoff/hoofold.toml` with `signoff/trim_preamp.toml` alongside, then the open items |
 
 Both make their own Python environment in `build/venv` from `requirements.txt` and
-build the netlists and the layout first. Outside CI, `make review` runs the block
-benches behind the design review table, `make static` the static sweep of the front at every
-corner, and `make crossings` each block's shortest bench at slow, cold and the three
-crossings that CI does not run (ff at 1.08 V and 85 °C, ss with best-case passives, ff
-with worst-case passives), with `-j` for runs side by side. `make layout` draws
-trim_preamp and `make extract` extracts it for benches run by hand. A single block bench
-runs as
-`python3 -m hoofold.spice benches/blocks/BENCH.sp --corner slow`, and a converter
-bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
+build the netlists, the layout and the sequencer's d_cosim library first. Outside CI:
+
+| command | what it does |
+|---|---|
+| `make trim CORNER=tt SEED=3` | the production trim on the short top in one ngspice deck: trim_seq in d_cosim searches, its frame is decoded, the codes go on TRIM[31:0] and every trimmed crossing is bisected at the input; `SEED` is optional |
+| `make model` | the model's block runs at slow, seed 1, and its yield and spectrum |
+| `make agreement SEED=1` | the untrimmed transition levels of the whole converter at tt against the model |
+| `make sequencer` | trim_seq's Verilator bench, Icarus reset test and stock-flow run |
+| `make review`, `make static`, `make crossings` | the block benches behind the design review, the static sweep of the front at every corner, and each block's shortest bench at slow, cold and the three crossings that CI does not run (ff at 1.08 V and 85 °C, ss with best-case passives, ff with worst-case passives); `-j` runs them side by side |
+| `make layout`, `make extract` | draw trim_preamp and extract it for benches run by hand |
+
+A single block bench runs as `python3 -m hoofold.spice benches/blocks/BENCH.sp --corner
+slow`, and a converter bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
 
 ## Benches
 
@@ -87,13 +92,21 @@ bench as `python3 -m hoofold.bench residual --corner tt --seed 3`.
 | ramp | trim search on the short netlist, then a 250 MS/s ramp of 4.5 samples per LSB on the whole core, 2 LSB over range at each end, in four parts side by side | `min_code_hits`, the trim codes |
 | residual | short netlist: static crossings at code 8, the trim search, then a bisection of each trimmed crossing at the converter's input | `max_error_mv` (input-referred), `max_held_error_mv`, `untrimmed_rms_mv` |
 | trim_range | short netlist, static crossing of every P*k* at codes 0, 7, 8 and 15 | `range_mv`, the smaller side of the smallest preamp from the midpoint of codes 7 and 8 |
-| power | whole core, near-Nyquist full-scale sine in two runs side by side, each settling 12 cycles and averaging the supplies over the next 20, the second with the sine where the first's window ended | `supply_mw` |
+| power | whole core, near-Nyquist full-scale sine (121 MHz) in two runs side by side, each settling 12 cycles and then converting 32 samples while the supplies are averaged, the second with the sine where the first's window ended | `supply_mw`, and `sndr_db` and `sfdr_db` of the 64-sample record |
+| model | block runs of the model at the corner and seed, then 200 model draws and a 2,048-sample spectrum (`doc/model.rst`) | `linearity_yield_pct`, `sndr_db`, `sfdr_db` |
+| agreement | whole core, untrimmed: every transition bisected at the input, against the model fed from block runs of the seed's own draws | `max_error_lsb`, `resolution_lsb` |
+| sequencer_bench, sequencer_reset, sequencer_flow | trim_seq in Verilator around a model of the chain, in Icarus, and through the stock OpenROAD flow (`doc/sequencer.rst`) | `failures`, `unknown_outputs`, `route_violations`, `slack_slow_ns`, `slack_fast_ns` |
 | trim_cell (`signoff/trim_preamp.toml`) | the extracted trim_preamp between a preamp1 and a folder input, DC crossings at codes 0, 7, 8 and 15 and settling at 250 MS/s | `range_mv`, `step_mv`, the settling errors |
 
 The short netlist (`hoofold_chain`) keeps the four comparators at m = 0, which
 observe the eight trimmed preamps, and loads every other ring tap with the input
-stage of a comparator in reset. Until the trim sequencer exists, its search runs in
-the ngspice control language of the benches (`hoofold/bench.py`).
+stage of a comparator in reset. `spice/hoofold.spice` joins the core and trim_seq into
+the macro (`hoofold`) and the short netlist and trim_seq into `hoofold_chain_top`, with
+the sequencer in d_cosim behind XSPICE bridges. Those decks take about twice the time
+points of the netlists without the sequencer (`doc/notes/trim-cosim-time-points.md`), so
+the residual and ramp benches of CI run trim_seq's search as written in the control
+language of their decks, with the RTL's timing of three clocks a code, and `make trim`
+and `python3 -m hoofold.bench residual_sequencer` run the sequencer itself.
 
 The static crossings come from a transient, not from a DC analysis. The clock stops in
 track after its first nanosecond, and the input sweeps slowly down through the crossings
