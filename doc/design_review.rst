@@ -314,8 +314,9 @@ it (V). Each finding below names the run that covers it in this cut.
        a device other draws than the whole core for the same seed.
      - high
      - Every mismatch figure comes from the deck it is applied to or compared with.
-     - The residual bench runs the sequencer's search and its bisection in one deck. The
-       agreement bench copies every device's drawn delvto, factuo, w and l (and each
+     - The residual bench runs trim_seq's search (written in the deck's control language
+       with the RTL's timing) and its bisection in one deck, and ``make trim`` does the same
+       with trim_seq itself in d_cosim. The agreement bench copies every device's drawn delvto, factuo, w and l (and each
        resistor's nsmm_rsh, nsmm_w and nsmm_l) from a deck of the whole converter into its
        block decks, and checks in each bisection run that four devices show the same draw
        as that deck.
