@@ -17,4 +17,4 @@ named with each:
   (the crossings at codes 0, 7, 8 and 15 of P0 to P7, extracted trim_preamp).
 - `linearity_slow.png`: `python3 -m hoofold.figures linearity build/model/slow-s1/parameters.json
   doc/img/linearity_slow.png`, the model's 200 draws at slow from the parameters of
-  `python3 -m hoofold.model --corner slow --seed 1 --jobs 3` on 7da7107.
+  `python3 -m hoofold.model --corner slow --seed 1 --jobs 3` on 0c43d7f.
