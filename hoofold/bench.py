@@ -578,27 +578,8 @@ def residual_saves(core):
     return ".save " + " ".join(saves) + "\n"
 
 
-def residual(setup):
-    body = stimulus(setup, "hoofold_chain") + "\n.save v(fine0) v(fine8) v(fine16) v(fine24) v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
-        " ".join(f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)) + " " + \
-        " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
-    crossings, lags, taps = run_sweeps(setup, [8], setup.folder / "untrimmed", "untrimmed crossings on the short netlist",
-                                       taps=True)[8]
-    found = {f"tap_p{k}": taps[k] for k in range(PREAMPS)}
-    found |= {f"untrimmed_crossing_p{k}": crossings[k] for k in range(PREAMPS)}
-
-    # The search runs the very same netlist with the same seed, so every device keeps its
-    # draw, and it takes the tap levels of the sweep as numbers.
-    control = ["set noaskquit"] + [f"set tap_p{k} = {found[f'tap_p{k}']:.6f}" for k in range(PREAMPS)]
-    for k in range(PREAMPS):
-        control += fixed_code_alters(k, 8, setup.vdd)
-    control += timing_vectors() + start_transient() + searches(setup) + ["alter vcal_en dc = 0"]
-    for k in range(PREAMPS):
-        control += bisection_control(setup, k)
-    deck = setup.deck("trim residual on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    text = spice.run(deck, setup.folder / "residual", "residual", minutes=60)
-    found |= spice.figures(text)
-    codes, flags = parse_search(text)
+def residual_figures(found, codes, flags, lags):
+    """Input-referred errors of the trimmed, held and untrimmed crossings against the tap pairs."""
     errors, held, untrimmed = [], [], []
     for k in range(PREAMPS):
         for name in (f"held_crossing_p{k}", f"input_crossing_p{k}", f"untrimmed_crossing_p{k}", f"tap_p{k}", f"unbracketed_p{k}"):
@@ -621,6 +602,30 @@ def residual(setup):
                 "sweep_lag_mv": max(lags),
                 "untrimmed_rms_mv": float(np.sqrt(np.mean(np.square(untrimmed))))}
     return figures
+
+
+def residual(setup):
+    body = stimulus(setup, "hoofold_chain") + "\n.save v(fine0) v(fine8) v(fine16) v(fine24) v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
+        " ".join(f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)) + " " + \
+        " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
+    crossings, lags, taps = run_sweeps(setup, [8], setup.folder / "untrimmed", "untrimmed crossings on the short netlist",
+                                       taps=True)[8]
+    found = {f"tap_p{k}": taps[k] for k in range(PREAMPS)}
+    found |= {f"untrimmed_crossing_p{k}": crossings[k] for k in range(PREAMPS)}
+
+    # The search runs the very same netlist with the same seed, so every device keeps its
+    # draw, and it takes the tap levels of the sweep as numbers.
+    control = ["set noaskquit"] + [f"set tap_p{k} = {found[f'tap_p{k}']:.6f}" for k in range(PREAMPS)]
+    for k in range(PREAMPS):
+        control += fixed_code_alters(k, 8, setup.vdd)
+    control += timing_vectors() + start_transient() + searches(setup) + ["alter vcal_en dc = 0"]
+    for k in range(PREAMPS):
+        control += bisection_control(setup, k)
+    deck = setup.deck("trim residual on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    text = spice.run(deck, setup.folder / "residual", "residual", minutes=60)
+    found |= spice.figures(text)
+    codes, flags = parse_search(text)
+    return residual_figures(found, codes, flags, lags)
 
 
 def residual_on_sequencer(setup):
@@ -654,28 +659,7 @@ def residual_on_sequencer(setup):
     check_wait(found, "done", "TRIM_DONE did not rise")
     codes, flags = decode_frame(*frame_samples(setup, folder / "frame.txt"))
     check_dac_codes(found, codes)
-    errors, held, untrimmed = [], [], []
-    for k in range(PREAMPS):
-        for name in (f"held_crossing_p{k}", f"input_crossing_p{k}", f"untrimmed_crossing_p{k}", f"tap_p{k}", f"unbracketed_p{k}"):
-            if name not in found:
-                raise SpiceError(f"the residual run printed no {name}")
-        errors.append(found[f"input_crossing_p{k}"] - found[f"tap_p{k}"])
-        held.append(found[f"held_crossing_p{k}"] - found[f"tap_p{k}"])
-        untrimmed.append(found[f"untrimmed_crossing_p{k}"] - found[f"tap_p{k}"])
-    figures = {f"trim_code_p{k}": codes[k] for k in range(PREAMPS)}
-    figures |= {f"error_p{k}_mv": errors[k] for k in range(PREAMPS)}
-    figures |= {f"untrimmed_p{k}_mv": untrimmed[k] for k in range(PREAMPS)}
-    figures |= {f"tap_error_p{k}_mv": found[f"tap_p{k}"] - tap_mv(k) for k in range(PREAMPS)}
-    figures |= {f"held_error_p{k}_mv": held[k] for k in range(PREAMPS)}
-    unbracketed = [k for k in range(PREAMPS) if found[f"unbracketed_p{k}"] > 0]
-    if unbracketed:
-        raise SpiceError("the crossing of " + ", ".join(f"P{k}" for k in unbracketed) + " lies outside the widest bisection window")
-    figures |= {"saturated_preamps": sum(flags),
-                "max_error_mv": float(np.max(np.abs(errors))),
-                "max_held_error_mv": float(np.max(np.abs(held))),
-                "sweep_lag_mv": max(lags),
-                "untrimmed_rms_mv": float(np.sqrt(np.mean(np.square(untrimmed))))}
-    return figures
+    return residual_figures(found, codes, flags, lags)
 
 
 # trim range
