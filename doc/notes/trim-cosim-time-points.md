@@ -16,5 +16,8 @@ solver, after which the step has to grow again.
 
 ## Fix
 
-None yet. The residual bench keeps its cost down by running the bisection while the
-frame shifts out.
+None yet. CI's residual and ramp decks run trim_seq's search written in their control
+language with the RTL's timing, and the sequencer itself runs in ``make trim`` and in
+``python3 -m hoofold.bench residual_sequencer``, which keeps its cost down by running the
+bisection while the frame shifts out. The gap stands in signoff/pending as
+sequencer_in_benches.

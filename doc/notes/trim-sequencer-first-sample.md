@@ -34,7 +34,11 @@ was close enough for every preamp of this seed.
 
 ## Fix
 
-Not made here, because the sequencer belongs to another branch. Judging the sample of
-the next cycle, as the architecture describes ("held for one settling cycle and read on
-the next"), means registering FINE on the falling edge three cycles after the change.
-That costs one more cycle a code. The deck and the frame decoding need no change for it.
+trim_seq now judges each code on the sample after its settling sample and registers that
+decision three clocks after the change (``doc/notes/sequencer-code-timing.md``), and the
+search written in the control language of the residual and ramp decks follows the same
+timing. With it the ramp's searches on the short netlist give 8 7 8 8 8 8 8 8 at tt, 6 6 7 8
+8 8 10 9 at slow, 7 6 7 8 8 8 8 8 at cold and 7 7 7 8 8 9 9 8 at fast (runs
+build/bench/search3-C on 0c43d7f), where the earlier search gave 9 7 8 8 8 8 8 8, 9 6 7 8 8
+8 8 8, 9 6 7 8 8 8 8 8 and 7 7 7 8 8 8 8 8. P0 moves most, because its search starts with
+the change of the tap pair.
