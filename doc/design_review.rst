@@ -174,8 +174,11 @@ Three more cases were found by reading the plan. Each held for the plan as writt
        on the sample after its settling sample, three clocks a code
        (``doc/notes/sequencer-code-timing.md``). sequencer_bench gives a sample less than a
        period after a change the wrong decision, and the earlier RTL that judged the
-       settling sample fails it with 1,074 failures. ``make trim`` runs trim_seq in d_cosim
-       against the transistor chain.
+       settling sample fails it with 1,074 failures. ``make trim CORNER=tt SEED=3`` runs
+       trim_seq in d_cosim against the transistor chain (65 minutes on a loaded machine,
+       commit 0c43d7f): a clean frame with codes 5 6 4 8 7 8 11 8, no flag, and every
+       trimmed crossing 0.20 to 1.92 mV from its tap at the input, the codes that the search
+       of the residual bench gives for that seed.
    * - S2
      - The serial trim output had no marked first bit, so a tester that counts back
        from TRIM_DONE one clock off reads every code shifted by a bit (code 8 read as 4).
