@@ -45,15 +45,17 @@ class Runs:
         if "_mismatch" in nominal:
             raise SpiceError("the corner header loads mismatch models in a form that cannot be swapped out")
         kit = f".include {spice.pdk_root() / spice.KIT_CELLS}\n"
+        # signoff's own header.spice and cells.spice share this folder, so the run's files
+        # take other names: a cells.spice of ours that includes signoff's would include itself.
         (self.folder / "header_mismatch.spice").write_text(text)
         (self.folder / "header_nominal.spice").write_text(nominal)
-        (self.folder / "cells.spice").write_text(kit + cells)
+        (self.folder / "model_cells.spice").write_text(kit + cells)
 
     def deck(self, name):
         path = DECKS / f"{name}.sp"
         title, _, body = path.read_text().partition("\n")
         header = "header_mismatch" if name in MISMATCH_RUNS else "header_nominal"
-        return f'{title}\n.include "{self.folder / header}.spice"\n.include "{self.folder / "cells.spice"}"\n{body}'
+        return f'{title}\n.include "{self.folder / header}.spice"\n.include "{self.folder / "model_cells.spice"}"\n{body}'
 
     def run(self, name):
         start = time.time()
