@@ -111,8 +111,8 @@ Plan review
      - medium
      - Design for 99.75%; INL against the least-squares line.
      - linearity_yield row of the model (``python3 -m hoofold.model``), INL against the
-       least-squares line: 2% and 3.5% at slow for seeds 1 and 2, against 99%, because of
-       the comparator's offset (signoff/pending).
+       least-squares line: 2% and 1.5% at slow for seeds 1 and 2 (``signoff sim`` of the
+       model bench), against 99%, because of the comparator's offset (signoff/pending).
    * - R10
      - 400 cycles at 6 to 8 s each exceeded signoff's 30-minute default.
      - medium
@@ -309,7 +309,7 @@ it (V). Each finding below names the run that covers it in this cut.
        two windows and prints its SNDR: 37.37 dB and SFDR 46.67 dB at tt, no mismatch, all
        codes at 8 (run on ce73a1a). The model on the same record gives 37.09 dB
        (``python3 -m hoofold.model power`` with the tt parameters, doc/model.rst), 0.28 dB
-       apart. At slow the model gives 34.43 and 34.56 dB (median of 100 draws, seeds 1
+       apart. At slow the model gives 34.49 and 34.63 dB (median of 100 draws, seeds 1
        and 2), so the sndr row is met with about 0.5 dB of room. chain_step at slow still
        leaves 2.76 mV (R2 above).
    * - V1

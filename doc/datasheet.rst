@@ -1,0 +1,281 @@
+hoofold datasheet
+=================
+
+hoofold is a 6-bit, 250 MS/s folding and interpolating ADC hard macro on IHP SG13G2 for the
+read channel of an optical-disc controller. It converts a 0.8 V peak-to-peak differential
+input into 32 fine comparator bits and one coarse bit, which the read-channel DSP encodes
+into a 6-bit code with one cycle of latency. The offsets of its eight trimmed preamps are
+trimmed once on the tester by an on-chip sequencer, and the codes are then held on the
+TRIM pins.
+
+Block diagram
+-------------
+
+::
+
+   INP/INN ─┬─ bootstrapped sampling switch ─┬─ hold caps ─ 11 preamp1 ─ 10 trim_preamp ─ 4 folder ─ interp_ring ─ 32 comparator ─ FINE[31:0]
+            │                                │                 │                                     coarse preamp1 ─ comparator ─ COARSE
+   cal taps ┴─ bootstrapped sampling switch ─┘                 └─ DAC codes (TRIM[31:0] or trim_seq)
+   REFT/REFB ─ ref_ladder (two rppd strings) ─ taps
+   CLK ─ clock_gen ─ track, hold and strobe         TRIM_EN ─ trim_seq ─ CAL_EN, CAL_SEL, DAC codes, TRIM_SO, TRIM_DONE
+
+In conversion the input is sampled on the rising edge of CLK, held on cap_cmim capacitors
+and compared against ten reference levels by the first preamps. Each trimmed second preamp
+has a differential 4-bit current DAC in its tail, which moves its zero crossing in steps of
+about 2.8 mV. Four folders at folding rate 2 combine the preamps, and a resistive ring
+interpolates by 8 between the folder outputs onto 32 StrongARM comparators. The coarse
+comparator only tells the two ends of the circular fine code apart, so its offset never
+moves a code.
+
+Pins
+----
+
+==============  =========  ==========================================================================
+pin             kind       function
+==============  =========  ==========================================================================
+INP, INN        analog in  differential input, 0.8 V peak-to-peak, common mode 0.85 V
+REFT, REFB      analog in  reference ladder ends, 1.075 V and 0.625 V
+IBIAS           analog in  50 µA into a diode-connected NMOS
+CLK             digital    250 MHz, 50% duty; samples on the rising edge
+TRIM[31:0]      digital    trim code of Pk on TRIM[4k+3:4k]; a higher code moves the crossing up
+TRIM_EN         digital    high: the sequencer trims; low: TRIM drives the DACs and the sequencer is reset
+FINE[31:0]      digital    fine comparator bits, held for one cycle
+COARSE          digital    coarse comparator bit
+TRIM_SO         digital    serial frame of the trim result, changes on the falling edge of CLK
+TRIM_DONE       digital    high once the frame has been sent, until TRIM_EN drops
+VDDA, VDDD      supply     analog and digital supplies, 1.08 to 1.32 V
+VSS             supply     ground
+==============  =========  ==========================================================================
+
+Operating conditions
+--------------------
+
+====================================  =====================================
+condition                             range
+====================================  =====================================
+supply VDDA, VDDD                     1.08 to 1.32 V
+temperature                           0 to 85 °C
+sample rate                           250 MS/s
+input, differential                   ±400 mV (64 LSB of 12.5 mV)
+input common mode                     0.85 V, from a 100 Ω differential source
+REFT − REFB                           450 mV (1.075 V and 0.625 V)
+bias current                          50 µA
+====================================  =====================================
+
+The corners below are those the rows are judged at: tt (1.20 V, 27 °C), slow (ss, 1.08 V,
+85 °C, worst-case passives), cold (ss, 1.08 V, 0 °C, worst-case passives) and fast (ff,
+1.32 V, 0 °C, best-case passives).
+
+Performance
+-----------
+
+Every row of the two sign-off configurations is below, with its limit, the figure at each
+corner it is judged at and the source. Transistor figures are ngspice 45 runs of the
+schematic cells with the drawn trim_preamp's extraction, from the CI run on commit 26fe5b0.
+Model figures come from the Python model fed by block runs at the same corner, and were
+made by ``signoff sim signoff/hoofold.toml model --corner slow`` on the commit after it.
+The margin is taken from the worst corner or seed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 11 9 9 9 9 10 17
+
+   * - row
+     - limit
+     - tt
+     - slow
+     - cold
+     - fast
+     - margin
+     - source
+   * - fewest samples in any code, 250 MS/s ramp, trimmed
+     - ≥ 3
+     - 3
+     - 3
+     - 3
+     - 3
+     - 0
+     - transistors
+   * - trim residual, 20 seeds
+     - ≤ 4 mV
+     - 4.31 mV
+     -
+     -
+     -
+     - −0.31 mV (missed, seed 16)
+     - transistors
+   * - trim range, smaller side
+     - ≥ 15 mV
+     - 21.19 mV
+     - 28.81 mV
+     - 18.12 mV
+     - 20.39 mV
+     - 3.12 mV
+     - transistors
+   * - trim range of the drawn cell alone
+     - ≥ 15 mV
+     - 24.20 mV
+     - 33.08 mV
+     - 19.24 mV
+     - 22.82 mV
+     - 4.24 mV
+     - extracted cell
+   * - supply power, ladder aside
+     - ≤ 12 mW
+     - 10.98 mW
+     -
+     -
+     -
+     - 1.02 mW
+     - transistors
+   * - linearity yield after trim, 200 draws
+     - ≥ 99%
+     -
+     - 2% and 1.5% (seeds 1 and 2)
+     -
+     -
+     - missed
+     - model
+   * - SNDR, near-Nyquist input
+     - ≥ 34 dB
+     -
+     - 34.49 and 34.63 dB (seeds 1 and 2)
+     -
+     -
+     - 0.49 dB
+     - model
+   * - SFDR (stretch)
+     - ≥ 45 dB
+     -
+     - 43.34 and 43.76 dB
+     -
+     -
+     - missed
+     - model
+   * - model against transistors, untrimmed levels
+     - ≤ 0.15 LSB
+     - AGREE
+     -
+     -
+     -
+     - missed
+     - model and transistors
+   * - untrimmed crossing rms (stretch)
+     - < 3 mV
+     - 3.82 mV
+     -
+     -
+     -
+     - missed
+     - transistors
+   * - sequencer bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     -
+     -
+     -
+     - met
+     - logic simulation
+   * - sequencer route violations, slack with 5% derate
+     - 0, ≥ 0 ns
+     - 0
+     - 0.236 ns
+     -
+     - 0.070 ns
+     - 0.070 ns
+     - stock flow (slow and fast Liberty)
+   * - DRC errors and LVS of trim_preamp
+     - 0, match
+     - 0, match
+     -
+     -
+     -
+     - met
+     - drawn layout
+
+At tt the transistors' own 64-sample record at 121 MHz gives 37.37 dB of SNDR and 46.67 dB
+of SFDR (power bench, every code at 8, no mismatch), and the model gives 37.09 dB on the same
+record. The ramps' DNL and INL are −0.326 and +0.317 LSB at tt, −0.331 and +0.453 at slow,
++0.353 and +0.508 at cold and +0.343 and +0.548 at fast. The residual row is missed on one
+seed of twenty because the trim-mode sample of a tap differs from the same level through
+INP and INN, and the linearity and agreement rows because of the comparator's offset and
+its behaviour on the ring. These rows stand in ``signoff/pending`` with their notes.
+
+Power by block
+--------------
+
+The power bench at tt converts a full-scale 121 MHz sine on the whole transistor netlist
+and averages the supplies over 64 samples (run on ce73a1a): 8.74 mW from VDDA and 2.24 mW
+from VDDD, 10.98 mW in all against the specification's 12 mW. The reference ladder draws
+about 1 mA a string from REFT and is not counted. The bench does not split the supplies by
+block, so the split below is the plan's budget from each block's bias current, given only
+as a guide.
+
+=====================================  ===========
+block (plan's budget, 1.2 V)           mW
+=====================================  ===========
+11 preamp1 at 120 µA                   1.6
+10 trim_preamp at 115 µA               1.4
+12 folder pairs at 300 µA              4.3
+33 comparators and latches             1.0
+track-and-hold, clock_gen, bias        1.5
+total of the budget                    9.8
+measured, VDDA and VDDD                10.98
+=====================================  ===========
+
+Trim procedure
+--------------
+
+The tester trims every part once, at any supply and temperature in range, with a clean
+CLK running:
+
+1. Hold the input at any level and drive TRIM[31:0] to anything. Raise TRIM_EN.
+2. The sequencer takes over the calibration path. For each of P0 to P7 in turn it samples
+   that preamp's own tap pair through the same sampling switch, hold nodes and chain as in
+   conversion, searches its code from 8 and keeps the lowest code that puts the crossing at
+   or above the tap. Each judged code takes three clocks, and a whole trim takes 93 to 261
+   clocks.
+3. Sample TRIM_SO on rising edges of CLK. The frame is a start bit of 1, then the 32 code
+   bits (P0 first, least significant bit first), then the 8 saturation flags (P0 first).
+   TRIM_SO idles low, and TRIM_DONE rises on the clock after the last flag.
+4. A set flag means that preamp's search ended at code 0 or 15, and the part fails trim.
+   Otherwise write the 32 code bits to TRIM[31:0] as they came and drop TRIM_EN.
+
+==========  ===================================================================
+frame bit   content
+==========  ===================================================================
+0           start bit, 1
+1 to 32     code of P0 (bits 1 to 4, LSB first) to P7 (bits 29 to 32)
+33 to 40    saturation flags of P0 to P7
+==========  ===================================================================
+
+``make trim CORNER=tt SEED=3`` runs this procedure in ngspice on the transistor netlist
+with the sequencer's RTL in d_cosim (Verilator), decodes the frame, writes the codes to
+the TRIM pins and measures every trimmed crossing at the input. For seed 3 at tt it read
+codes 5 6 4 8 7 8 11 8 with no flag, and the trimmed crossings lie 0.20, −0.49, 0.20,
+−0.69, 0.55, 1.92, 1.92 and 1.92 mV from their taps (schematic cells with the extracted
+trim_preamp, commit 0c43d7f).
+
+Plots
+-----
+
+.. figure:: img/linearity_slow.png
+
+   DNL and INL after trim of the median model draw at slow, and the larger of the worst DNL
+   and INL of each of the 200 draws that the yield row counts (model, parameters from the
+   block runs at slow, seed 1).
+
+.. figure:: img/spectrum_tt.png
+
+   Spectrum of the power bench's 64-sample record at 121 MHz, tt, no mismatch, every code
+   at 8 (transistors, schematic cells with the extracted trim_preamp, run on ce73a1a).
+
+.. figure:: img/trim_range.png
+
+   Crossing move of P0 to P7 at the input against trim code at every corner, mean and
+   spread of the eight preamps, from the static sweeps at codes 0, 7, 8 and 15
+   (``python3 -m hoofold.bench trim_range``, transistors with the extracted trim_preamp).
+
+.. figure:: img/trim_preamp_layout.png
+
+   The drawn trim_preamp, 94.3 × 28.4 µm, from ``layout/trim_preamp.tcl``.

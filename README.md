@@ -29,33 +29,47 @@ and the design review of the plan, with the run behind each finding, is in
 
 ## Results
 
-The figures below are from single benches, each run at one corner in ngspice 45 on this
-cut: schematic cells with the drawn trim_preamp's extraction in every converter bench
-(trim_range_drawn is on the extraction alone). The whole CI run on commit baef20c gave
-the same figure for every row, and the power and offset_sigma figures are from it. The
-limits are the specification's.
+The figures below are from the CI run on commit 26fe5b0 (`.ci/run` on a fresh clone, this
+machine's 8 cores), unless a row names another run. The transistor rows simulate schematic
+cells with the drawn trim_preamp's extraction in every converter bench (trim_range_drawn is
+on the extraction alone), the model rows come from the Python model fed by block runs at the
+same corner, and the sequencer rows from logic simulation and the stock flow. The limits
+are the specification's.
 
-| row | limit | tt | slow | cold | fast | run |
+| row | limit | tt | slow | cold | fast | source |
 |---|---|---|---|---|---|---|
-| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL −0.324, INL −0.393 LSB) | 3 (DNL −0.319, INL +0.614 LSB) | 3 (DNL +0.358/−0.321, INL +0.551 LSB) | 3 (DNL −0.329, INL +0.441 LSB) | `python3 -m hoofold.bench ramp --corner C` |
-| trim_residual: largest input-referred crossing error after trim | at most 4 mV | 3.98 mV (seeds 1 to 20, worst seeds 10 and 16) | | | | `python3 -m hoofold.bench residual --corner tt --seed N`, one seed at a time |
-| trim_range: smaller side of the smallest preamp | at least 15 mV | 21.19 mV | 28.81 mV | 18.12 mV | 20.39 mV | `python3 -m hoofold.bench trim_range --corner C` |
-| trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.2 mV | 33.1 mV | 19.2 mV | 22.8 mV | `signoff run signoff/trim_preamp.toml` |
-| power: supply power, ladder aside | at most 12 mW | 10.98 mW | | | | power, tt, in the CI run on baef20c |
-| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.82 mV (mean of seeds 1 to 20) | | | | residual, tt, in the CI run |
-| linearity_yield, sndr, sfdr, model_agreement | | not built | | | | the model is not built yet |
-| sequencer rows | | not built | | | | trim_seq is not built yet |
+| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL −0.326, INL +0.317 LSB) | 3 (DNL −0.331, INL +0.453 LSB) | 3 (DNL +0.353, INL +0.508 LSB) | 3 (DNL +0.343, INL +0.548 LSB) | transistors |
+| trim_residual: largest input-referred crossing error after trim, 20 seeds | at most 4 mV | **4.31 mV** (seed 16; the other 19 seeds within 3.98 mV) | | | | transistors |
+| trim_range: smaller side of the smallest preamp | at least 15 mV | 21.19 mV | 28.81 mV | 18.12 mV | 20.39 mV | transistors |
+| trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.20 mV | 33.08 mV | 19.24 mV | 22.82 mV | extracted cell |
+| power: supply power, ladder aside | at most 12 mW | 10.98 mW | | | | transistors |
+| linearity_yield: DNL and INL within ±0.5 LSB, 200 draws | at least 99% | | **2% and 1.5%** (seeds 1 and 2) | | | model |
+| sndr: near-Nyquist input | at least 34 dB | 37.37 dB on the transistors' 64-sample record, 37.09 dB on the model | 34.49 and 34.63 dB (seeds 1 and 2, median of 100 draws) | | | model (slow) |
+| sfdr (stretch) | at least 45 dB | 46.67 dB on the transistors' record | 43.34 and 43.76 dB | | | model (slow) |
+| model_agreement: untrimmed transition levels, model against transistors | at most 0.15 LSB | AGREE | | | | model and transistors |
+| offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.82 mV (mean of seeds 1 to 20) | | | | transistors |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | logic |
+| sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 0 violations, slack ≥ 0 | 0 violations, 0.236 ns at slow and 0.070 ns at fast | | | | stock flow |
+
+The run on 26fe5b0 failed on two rows. trim_residual misses 4 mV on seed 16, because the
+search now judges each code as trim_seq does, on the sample after its settling sample
+(`doc/notes/trim-residual-three-clocks.md`). The model bench stopped in that run before it
+printed any figure, because its block runs wrote a cells file over signoff's own in the run
+folder. That is mended in the next commit, and the model figures above come from
+`signoff sim signoff/hoofold.toml model --corner slow` on it. The whole `.ci/run` was not
+rerun after the mend.
 
 The static ring error of the front without mismatch (`make static`) is +0.095/−0.089 LSB of
 INL at tt, +0.159/−0.162 at slow, +0.148/−0.149 at cold and +0.085/−0.104 at fast. The trimmed preamp is
 drawn in 2,685 µm² (94.3 × 28.4 µm) with 203 fF of wiring capacitance, DRC-clean and
-LVS-matched, and `doc/img/trim_preamp_layout.png` shows it.
+LVS-matched, and `doc/img/trim_preamp_layout.png` shows it. The datasheet is
+`doc/datasheet.rst`.
 
 Rows that are not met, budgets of the plan that this cut misses, and parts of the
 specification that are not built yet are listed in `signoff/pending`, which CI prints at
-the end of every run. The largest open item is the comparator's offset (6.09 mV sigma at
-slow against a budget of 0.9 mV at the input), which `doc/error_budget.rst` shows keeps the
-linearity row out of reach until each comparator gets an offset correction of its own.
+the end of every run. The largest open item is the comparator's offset (5.45 mV sigma at
+slow in the model's block run against a budget of 0.9 mV at the input), which keeps the
+linearity yield at 1.5 to 2% until each comparator gets an offset correction of its own.
 
 ## Set-up and use
 
