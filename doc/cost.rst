@@ -153,7 +153,7 @@ minutes). front_static takes about 60 s (two 402 ns sweeps) and the others under
 The whole run
 -------------
 
-``.ci/run`` ran whole three times, each in a fresh clone with an empty HOME on this
+``.ci/run`` ran whole four times, each in a fresh clone with an empty HOME on this
 8-core machine. signoff hands the runs of ``signoff/hoofold.toml`` to eight workers in
 the order of the rows: the four ramps, the 20 residual seeds, the four trim ranges and
 the power run.
@@ -188,6 +188,14 @@ the power run.
      - 33,389 s
      - 4,427 s
      - 70 s
+   * - 26fe5b0
+     - with the model, agreement and sequencer benches, the power record of 64 samples and
+       the search at three clocks a code; failed (trim_residual on seed 16, and the model
+       bench stopped at its first block run, ``doc/notes/model-cells-file-clash.md``)
+     - 105 min 1 s
+     - 41,924 s
+     - 6,156 s
+     - 80 s
 
 Wall times in the run on baef20c, from the start of the spec check:
 
@@ -210,7 +218,14 @@ Wall times in the run on baef20c, from the start of the spec check:
    * - fault check
      - 70 s, trim_range at four corners on the patched bias
 
-The four ramps and the 20 residual seeds are 90% of the CPU, and the machine stays full
+In the run on 26fe5b0 the ramps took about 43 minutes each, the residual seeds 19 minutes
+each on average (22,744 s of wall time over the 20), the two agreement seeds about 35 minutes
+each and the power run 14 minutes, all side by side on a loaded machine. The model bench's
+two runs stopped within a minute, so a whole run with the mended model bench will take about
+an hour of CPU more: four runs of about 950 s, two for the rows and two for the planted
+fault, or some 8 minutes on eight cores.
+
+On baef20c, the four ramps and the 20 residual seeds were 90% of the CPU, and the machine stays full
 until the last residual seeds, so the run takes about its CPU time over eight. The
 scheduling changes moved the end of the run from the power run to the last residual
 seeds and saved under a minute against the landing's CI (76 min 7 s). A cycle is Newton iterations of PSP devices (91% of

@@ -154,7 +154,7 @@ The margin is taken from the worst corner or seed.
      - model
    * - model against transistors, untrimmed levels
      - ≤ 0.15 LSB
-     - AGREE
+     - 0.50 and 0.46 LSB (seeds 1 and 2)
      -
      -
      -

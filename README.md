@@ -46,18 +46,20 @@ are the specification's.
 | linearity_yield: DNL and INL within ±0.5 LSB, 200 draws | at least 99% | | **2% and 1.5%** (seeds 1 and 2) | | | model |
 | sndr: near-Nyquist input | at least 34 dB | 37.37 dB on the transistors' 64-sample record, 37.09 dB on the model | 34.49 and 34.63 dB (seeds 1 and 2, median of 100 draws) | | | model (slow) |
 | sfdr (stretch) | at least 45 dB | 46.67 dB on the transistors' record | 43.34 and 43.76 dB | | | model (slow) |
-| model_agreement: untrimmed transition levels, model against transistors | at most 0.15 LSB | AGREE | | | | model and transistors |
+| model_agreement: untrimmed transition levels, model against transistors | at most 0.15 LSB | **0.50 and 0.46 LSB** (seeds 1 and 2, resolution 0.028 LSB) | | | | model and transistors |
 | offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 3.82 mV (mean of seeds 1 to 20) | | | | transistors |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | logic |
 | sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 0 violations, slack ≥ 0 | 0 violations, 0.236 ns at slow and 0.070 ns at fast | | | | stock flow |
 
-The run on 26fe5b0 failed on two rows. trim_residual misses 4 mV on seed 16, because the
-search now judges each code as trim_seq does, on the sample after its settling sample
+The CI run on 26fe5b0 took 105 minutes and failed (hoofold SIGNOFF FAIL, trim_preamp SIGNOFF
+PASS, pytest 100 passed). trim_residual misses 4 mV on seed 16, because the search now
+judges each code as trim_seq does, on the sample after its settling sample
 (`doc/notes/trim-residual-three-clocks.md`). The model bench stopped in that run before it
 printed any figure, because its block runs wrote a cells file over signoff's own in the run
-folder. That is mended in the next commit, and the model figures above come from
-`signoff sim signoff/hoofold.toml model --corner slow` on it. The whole `.ci/run` was not
-rerun after the mend.
+folder (`doc/notes/model-cells-file-clash.md`), so sndr and linearity_yield had no value and
+the planted fault comparator_input_width could catch nothing. That is mended in the commit
+after it, and the model figures above come from `signoff sim signoff/hoofold.toml model
+--corner slow` on the mend. The whole `.ci/run` was not rerun after the mend.
 
 The static ring error of the front without mismatch (`make static`) is +0.095/−0.089 LSB of
 INL at tt, +0.159/−0.162 at slow, +0.148/−0.149 at cold and +0.085/−0.104 at fast. The trimmed preamp is
