@@ -57,8 +57,8 @@ judges each code as trim_seq does, on the sample after its settling sample
 (`doc/notes/trim-residual-three-clocks.md`). The model bench stopped in that run before it
 printed any figure, because its block runs wrote a cells file over signoff's own in the run
 folder (`doc/notes/model-cells-file-clash.md`), so sndr and linearity_yield had no value and
-the planted fault comparator_input_width could catch nothing. That is mended in the commit
-after it, and the model figures above come from `signoff sim signoff/hoofold.toml model
+the planted fault comparator_input_width could catch nothing. That is mended in 13422bb, and
+the model figures above come from `signoff sim signoff/hoofold.toml model
 --corner slow` on the mend. The whole `.ci/run` was not rerun after the mend.
 
 The static ring error of the front without mismatch (`make static`) is +0.095/−0.089 LSB of

@@ -18,7 +18,7 @@ its hand runs never met it.
 
 ## Fix
 
-The block runs write `model_cells.spice` (commit after 26fe5b0). `signoff sim
+The block runs write `model_cells.spice` (13422bb). `signoff sim
 signoff/hoofold.toml model --corner slow` on the mended commit ran both samples through:
 linearity yield 2% and 1.5%, SNDR 34.49 and 34.63 dB, SFDR 43.34 and 43.76 dB. The whole
 `.ci/run` has not run on the mend.
