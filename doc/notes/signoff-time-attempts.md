@@ -68,3 +68,13 @@ devices: the ten extracted trim_preamps and the sixteen static select bootstraps
 track_hold are most of the short netlist, and a smaller count there changes every
 mismatch draw, so it has to wait until the calibration path holds over more draws
 (trim_path_draws).
+
+## The run with the model, the agreement and the sequencer
+
+The CI run on 26fe5b0 added the model bench, the agreement bench at two seeds, the sequencer's
+benches and flow, the power record of 64 samples and the search at three clocks a code. It
+took 105 minutes 1 second and 41,924 s of CPU (spec check 6,156 s), with the model bench
+stopping early (doc/notes/model-cells-file-clash.md); with it mended, about 8 minutes more
+are to be expected. The agreement bench alone needs about 3,800 s of CPU a seed, and the
+d_cosim decks that the issue asked for in the residual and ramp benches would roughly double
+the residual's 20 seeds (doc/notes/trim-cosim-time-points.md), so they stay out of CI.
