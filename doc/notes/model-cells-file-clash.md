@@ -20,5 +20,6 @@ its hand runs never met it.
 
 The block runs write `model_cells.spice` (13422bb). `signoff sim
 signoff/hoofold.toml model --corner slow` on the mended commit ran both samples through:
-linearity yield 2% and 1.5%, SNDR 34.49 and 34.63 dB, SFDR 43.34 and 43.76 dB. The whole
-`.ci/run` has not run on the mend.
+linearity yield 2% and 1.5%, SNDR 34.49 and 34.63 dB, SFDR 43.34 and 43.76 dB. The same
+command on a copy with tests/faults/comparator_input_width.patch applied gives SNDR 33.31
+and 33.12 dB, below the row's 34 dB. The whole `.ci/run` has not run on the mend.
