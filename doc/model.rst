@@ -283,8 +283,8 @@ trim codes of P0 to P7                  SNDR (dB)   SFDR (dB)   ideal 6-bit quan
 
 A record of 64 samples is short, and its SNDR depends on where the samples fall on the sine. With
 the codes of the tt ramp, moving the sampling instant from 0.22 ns to 0 or 0.5 ns after the clock
-edge gives 36.26 and 36.02 dB on the model, and 37.33 and 38.84 dB for an ideal quantizer. The
-comparison with the transistors' record must therefore use that record's own sampling instant,
-which the power bench does not print, and we have not made it. Note that the model at tt carries
-no strobe kick, which ``ring_strobe_kick.sp`` puts at ±0.3 LSB at tt, so we expect it to read
-higher than the transistors.
+edge gives 36.26 and 36.02 dB on the model, and 37.33 and 38.84 dB for an ideal quantizer. The power
+bench now converts the same record on the transistors and prints its SNDR: 37.37 dB with every
+code at 8 (run on ce73a1a), 0.28 dB above the model's 37.09 dB. The model's sampling instant of
+0.22 ns is the one taken for that comparison; the power bench does not measure its own. The
+model at tt carries no strobe kick, which ``ring_strobe_kick.sp`` puts at ±0.3 LSB at tt.
