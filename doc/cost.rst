@@ -128,8 +128,8 @@ Cost of the converter benches
        12 cycles
    * - agreement
      - a deck that only loads the whole core and shows every device's draw, the 32
-       comparators alone and two front sweeps (the seed's draws and none) side by side with
-       the model's front_curves run, then 63 transitions of five halvings on the whole core
+       comparators alone and a front sweep at the seed's draws side by side with the model's
+       front_curves run, whose curves give the nominal crossings, then 63 transitions of five halvings on the whole core
        in four parts side by side (about 85 cycles each), and a part of seven halvings for
        any transition outside its first window
      - 3,796 s of CPU and 20.3 minutes at tt, seed 1 (run build/bench/agreement-tt-s1b on

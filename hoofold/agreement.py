@@ -1,6 +1,5 @@
 """Model against transistors: the untrimmed transition levels of one mismatch seed at typical."""
 
-import copy as copy_module
 import json
 import os
 import re
@@ -233,35 +232,22 @@ def front_legs():
     return [(FRONT_START + index * leg, FRONT_START + (index + 1) * leg) for index in range(4)]
 
 
-def nominal(setup):
-    """The same benches without mismatch: the corner's header without the seed."""
-    copy = copy_module.copy(setup)
-    header = setup.folder / "nominal_header.spice"
-    header.write_text(spice.corner_header(setup.corner))
-    first, _, rest = setup.includes.partition("\n")
-    if not first.startswith(".include"):
-        raise SpiceError("the bench's includes do not start with its header")
-    copy.includes = f'.include "{header}"\n' + rest
-    return copy
-
-
-def front_crossings(setup, draws=None, name="front"):
-    """Input-referred crossing of every preamp at its folder's ring node, code 8, on the front,
-    with the seed's draws where they are given."""
+def front_crossings(setup, draws, name="front"):
+    """Input-referred crossing of every preamp at its folder's ring node, code 8, on the front
+    with the seed's draws."""
     legs = front_legs()
     points = [(0, 0), (FRONT_START, 0)] + [(end, level) for (_, end), level in zip(legs, (-FRONT_SPAN, 0, FRONT_SPAN, 0))]
     source = "pwl(" + " ".join(f"{time:.6e} {value:.4f}" for time, value in points) + ")"
     body = bench.stimulus(setup, "hoofold_chain", source, clock="track")
     body += "\n.save v(inp_source) v(cm) " + " ".join(f"v(xdut.tp{node}) v(xdut.tn{node})" for node in (0, 8, 16, 24)) + "\n"
-    control = ["set noaskquit"] + (copy_lines(draws, "n.xdut.xfront.") if draws else [])
+    control = ["set noaskquit"] + copy_lines(draws, "n.xdut.xfront.")
     control += [f"tran {bench.TRAN_STEP} {legs[-1][1]:.6e} 0 {bench.SWEEP_MAX_STEP}", "let vin = v(inp_source) - v(cm)"]
     columns = ["vin"]
     for node in (0, 8, 16, 24):
         control.append(f"let ring{node} = v(xdut.tp{node}) - v(xdut.tn{node})")
         columns.append(f"ring{node}")
     control.append("wrdata front.txt " + " ".join(columns))
-    title = "front crossings at the seed's draws" if draws else "front crossings without mismatch"
-    deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    deck = setup.deck("front crossings at the seed's draws", body + "\n.control\n" + "\n".join(control) + "\n.endc")
     folder = setup.folder / name
     spice.run(deck, folder, "front", minutes=30)
     return read_front(folder / "front.txt")
@@ -356,16 +342,27 @@ def model_parameters(setup):
     return parameters
 
 
+def nominal_crossings(parameters):
+    """Each preamp's crossing on the model's own nominal folder curves, against which the
+    seed's crossings give the preamp offsets that the model shifts those curves by."""
+    crossings = {}
+    for name, (node, ideal) in PREAMP_NODES.items():
+        try:
+            crossings[name] = measure.zero_crossing(parameters["grid_mv"], parameters["folder_mv"][node // 8], ideal)
+        except measure.MeasureError as error:
+            raise SpiceError(f"{name} on the model's folder curves: {error}") from None
+    return crossings
+
+
 def run(setup):
     draws = core_draws(setup)
     checks = [name for name in sorted(draws) if name.startswith(("n.xdut.xcomp5.", "n.xdut.xfront.xpre1_p3."))][:4]
-    with ThreadPoolExecutor(4) as pool:
+    with ThreadPoolExecutor(3) as pool:
         comparators = pool.submit(comparator_offsets, setup, draws)
         front = pool.submit(front_crossings, setup, draws)
-        nominal_front = pool.submit(front_crossings, nominal(setup), None, "front_nominal")
         curves = pool.submit(model_parameters, setup)
-        offsets, crossings, nominal_crossings = comparators.result(), front.result(), nominal_front.result()
-        parameters = curves.result()
+        offsets, crossings, parameters = comparators.result(), front.result(), curves.result()
+    nominal = nominal_crossings(parameters)
     guesses = first_guess(crossings, offsets)
     brackets, missed, shown = transistor_levels(setup, guesses, checks)
     for part, seen in enumerate(shown):
@@ -376,13 +373,13 @@ def run(setup):
     resolution = max(high - low for low, high in brackets.values()) / (LSB * 1e3)
 
     # model fed with the block runs only
-    preamp_offsets = np.array([crossings[name] - nominal_crossings[name] for name in PREAMP_NODES])
+    preamp_offsets = np.array([crossings[name] - nominal[name] for name in PREAMP_NODES])
     model = converter.transitions_mv(parameters, preamp_offsets, offsets, np.full(8, 8))
     if np.isnan(model).any():
         missing = (np.nonzero(np.isnan(model))[0] + 1).tolist()
         raise SpiceError(f"the model finds no level for transitions {missing}")
     found = {"levels": levels, "model": model, "offsets": offsets, "preamp_offsets": preamp_offsets,
-             "crossings": crossings, "nominal_crossings": nominal_crossings,
+             "crossings": crossings, "nominal_crossings": nominal,
              "guesses": np.array([guesses[int(transition)] for transition in TRANSITIONS]),
              "missed": missed, "resolution_lsb": resolution}
     (setup.folder / "agreement.json").write_text(json.dumps(
