@@ -34,8 +34,13 @@ Integration
      - the static sweeps' settings, ±470 mV
      - ``front_crossings`` in ``hoofold/agreement.py``
    * - model block runs
-     - each deck's own, Gear with ``reltol=1e-4`` or ``1e-5`` (``doc/model.rst``)
+     - each deck's own, Gear with ``reltol=1e-4`` or ``1e-5`` (``doc/model.rst``); ``hold_trim.sp``
+       takes the converter's settings (16 cycles of the front, 40 s of CPU at slow)
      - ``benches/model/*.sp``
+   * - trim_sample (by hand)
+     - the converter's settings; 48 cycles of the short netlist, about 9 minutes of CPU at tt
+       on a shared machine
+     - ``trim_sample_control`` in ``hoofold/bench.py``
    * - trim_seq in d_cosim (make trim, residual_sequencer)
      - the converter's settings; bridges and the model with 10 ps delays
      - ``spice/hoofold.spice``

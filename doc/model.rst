@@ -62,9 +62,11 @@ code. The coarse bit is taken as *v* > 0, which is exact for any coarse offset b
 
 **Trim.** For each of P0 to P7 the model runs the sequencer's search on the comparator at the
 folder node: start at code 8, with the tap held, keep the lowest code that puts the crossing at
-or above the tap, and stop at 0 or 15 with a flag. Each decision carries the comparator's noise.
-The crossing then lies between the tap and one step above it, and the comparator's own offset at
-the node is trimmed out together with the preamp's.
+or above the held tap, and stop at 0 or 15 with a flag. The tap is held through the calibration
+path, whose sample of a level lies *o*\ :sub:`k` from the sample that INP and INN give of the same
+level, so the search compares the crossing with tap + *o*\ :sub:`k`. Each decision carries the
+comparator's noise. The crossing then lies between tap + *o*\ :sub:`k` and one step above it, and
+the comparator's own offset at the node is trimmed out together with the preamp's.
 
 **Mismatch draws.** A draw takes the ten pair offsets and the 32 comparator offsets from
 normal distributions with the sigmas below. The yield uses 200 draws from a fixed seed, and DNL
@@ -76,8 +78,8 @@ own trim, noise and hold. The bench prints the median and the worst of the 100.
 Parameters and the runs behind them
 -----------------------------------
 
-The eight decks in ``benches/model/`` run side by side (three ngspice processes under signoff).
-The three offset decks load the kit's mismatch models when the sample has a seed. The other five
+The nine decks in ``benches/model/`` run side by side (three ngspice processes under signoff).
+The three offset decks load the kit's mismatch models when the sample has a seed. The other six
 get the same header with the mismatch sections swapped for the plain ones, so their curves and
 time constants are nominal.
 
@@ -129,6 +131,14 @@ time constants are nominal.
      - ``hold_hd3.sp``
      - 13 held samples of a 115.4 MHz full-scale sine (6 cycles), plain DFT, with the sign of the
        cubic from the phase of bin 5 against bin 6
+   * - trim-mode sample offset *o*\ :sub:`k`
+     - −3.14 mV at P0, +3.47 mV at P7
+     - ``hold_trim.sp``
+     - front with the eleven first preamps: each end's tap pair held in trim mode, then the same
+       level through INP and INN, both against the live tap pair in mid-hold; P1 to P6 on the
+       straight line between the two ends. Added after the other figures of this column; it
+       took 40 s at slow (run ``python3 -m hoofold.model --corner slow --seed 1`` on the cut with
+       the fingered hold switch, which gives SNDR 34.37 dB and SFDR 42.52 dB)
    * - settling residue
      - 2.10 mV after 156 mV from below, 0.87 mV after 644 mV from above
      - ``chain_step.sp``

@@ -662,6 +662,56 @@ def residual_on_sequencer(setup):
     return residual_figures(found, codes, flags, lags)
 
 
+# Trim-mode sample against the normal-mode sample, run by hand: for each tap pair, the held
+# difference against the live tap pair in mid-hold, on the sample the search judges (the second
+# after the tap pair is picked) and on the next, in trim mode; then the same with INP and INN
+# on the live tap pair. Their difference is what the search errs by, input-referred.
+
+SAMPLE_PROBE_AFTER_EDGE = 1.5e-9
+
+
+def trim_sample_control(setup, k):
+    core = "xdut.xfront"
+    held = f"v({core}.hp)[length(time)-1] - v({core}.hn)[length(time)-1]"
+    pair = f"v({core}.ta{k + 1})[length(time)-1] - v({core}.tb{k + 1})[length(time)-1]"
+    lines = [f"* trim-mode and normal-mode samples of tap pair {k + 1}", f"alter vcal_en dc = {setup.vdd}"]
+    lines += [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
+    for index in range(3):
+        lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
+        lines += [f"let trim_s{index} = 1000*({held} - ({pair}))"]
+    lines += ["alter vcal_en dc = 0", f"alter vdiff dc = {tap_mv(k) / 2000}",
+              "let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
+    lines += [f"let live = {pair}", "alter vdiff dc = live/2"]
+    for index in range(2):
+        lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
+        lines += [f"let normal_s{index} = 1000*({held} - ({pair}))"]
+    lines += ["let judged = trim_s1 - normal_s1", "let settled = trim_s2 - normal_s1",
+              f"echo trim_sample_judged_p{k}_mv = $&judged", f"echo trim_sample_settled_p{k}_mv = $&settled"]
+    return lines
+
+
+def trim_sample(setup):
+    body = stimulus(setup, "hoofold_chain") + "\n.save v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
+        " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
+    control = ["set noaskquit"] + timing_vectors() + start_transient()
+    for k in range(PREAMPS):
+        control += fixed_code_alters(k, 8, setup.vdd)
+    for k in range(PREAMPS):
+        control += trim_sample_control(setup, k)
+    deck = setup.deck("trim-mode sample against normal-mode sample on the short netlist",
+                      body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    found = spice.figures(spice.run(deck, setup.folder / "trim_sample", "trim_sample", minutes=60))
+    figures = {}
+    for kind in ("judged", "settled"):
+        names = [f"trim_sample_{kind}_p{k}_mv" for k in range(PREAMPS)]
+        missing = [name for name in names if name not in found]
+        if missing:
+            raise SpiceError(f"the trim_sample run printed no {missing[0]}")
+        figures |= {name: found[name] for name in names}
+        figures[f"trim_sample_{kind}_max_mv"] = max(abs(found[name]) for name in names)
+    return figures
+
+
 # trim range
 
 RANGE_CODES = (0, 7, 8, 15)
@@ -815,7 +865,7 @@ def power(setup):
 
 
 BENCHES = {"residual": residual, "trim_range": trim_range, "ramp": ramp, "power": power,
-           "residual_sequencer": residual_on_sequencer}
+           "residual_sequencer": residual_on_sequencer, "trim_sample": trim_sample}
 
 
 def main(argv=None):

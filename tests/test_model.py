@@ -93,6 +93,29 @@ def test_trim_leaves_each_crossing_less_than_a_step_above_its_tap(ideal):
     assert list(codes) == list(8 - np.floor(seen / step).astype(int))
 
 
+def test_trim_follows_the_trim_mode_sample_offset(ideal):
+    step, offsets = 2.5, np.zeros(10)
+    offsets[1:9] = [-13.3, -7.1, -2.6, -0.4, 0.9, 3.2, 6.05, 11.6]
+    shifted = dict(ideal, trim_offset_mv=np.linspace(-1.0, 1.75, 8))
+    codes, flags = model.search(shifted, offsets, NO_COMPARATOR)
+    levels = model.transitions_mv(shifted, offsets, NO_COMPARATOR, codes)
+    residual = levels[np.arange(4, 64, 8) - 1] - IDEAL[np.arange(4, 64, 8) - 1]
+    sample = shifted["trim_offset_mv"]
+    assert not flags.any()
+    assert np.all(residual >= sample - 1e-9) and np.all(residual < sample + step)
+    assert residual == pytest.approx(sample + np.mod(offsets[1:9] - sample, step), abs=1e-3)
+
+
+def test_hold_trim_run_gives_the_offset_of_each_preamp():
+    found = runs.hold_trim("trim_offset_p0_mv = -0.7\ntrim_offset_p7_mv = 2.8\ntrim_offset_mv = 1.05\n")
+    assert found["trim_offset_mv"] == pytest.approx(np.linspace(-0.7, 2.8, 8))
+
+
+def test_hold_trim_run_with_a_missing_end_fails():
+    with pytest.raises(SpiceError, match="hold_trim run printed no trim_offset_p7_mv"):
+        runs.hold_trim("trim_offset_p0_mv = -0.7\ntrim_offset_mv = 1.05\n")
+
+
 def test_trim_saturates_at_both_ends(ideal):
     offsets = np.zeros(10)
     offsets[[1, 2]] = [-30.0, 25.0]

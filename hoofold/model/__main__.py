@@ -108,7 +108,7 @@ def bench(argv):
         parameter_file.save(parameters, args.dir / "parameters.json")
         print(f"parameters: {args.dir / 'parameters.json'}")
         print("parameter curves and tables:")
-        for key in ("trim_shift_mv", "ring_weights"):
+        for key in ("trim_shift_mv", "trim_offset_mv", "ring_weights"):
             print(f"  {key}: {json.dumps(np.round(np.asarray(parameters[key]), 4).tolist())}")
         print(f"  folder_mv: 4 curves on {len(parameters['grid_mv'])} points from {parameters['grid_mv'][0]:g} "
               f"to {parameters['grid_mv'][-1]:g} mV (in the parameter file)")

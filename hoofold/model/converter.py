@@ -102,7 +102,9 @@ def transitions_mv(parameters, preamp_offset_mv, comparator_offset_mv, codes):
 def search(parameters, preamp_offset_mv, comparator_offset_mv, rng=None):
     """Trim codes and saturation flags of P0 to P7 as the sequencer finds them. Each search starts
     at code 8 with the calibration tap held, keeps the lowest code that puts the crossing at or
-    above the tap, and stops at code 0 or 15 with a flag. With rng, every decision carries the
+    above the held tap, and stops at code 0 or 15 with a flag. The tap is held through the
+    calibration path, whose sample lies trim_offset_mv (input-referred) from the sample that
+    the external path takes of the same level. With rng, every decision carries the
     comparator's noise."""
     offsets = _vector(comparator_offset_mv, COMPARATORS, "comparator offsets")
     shifts = pair_shifts(parameters, preamp_offset_mv, None)
@@ -114,7 +116,7 @@ def search(parameters, preamp_offset_mv, comparator_offset_mv, rng=None):
     noise = float(parameters["comparator_noise_mv"])
     codes, flags = np.full(TRIMMED, START_CODE), np.zeros(TRIMMED, int)
     for k in range(TRIMMED):
-        tap = pair_tap_mv(k + 1)
+        tap = pair_tap_mv(k + 1) + float(np.asarray(parameters["trim_offset_mv"], float)[k])
         slope = _node_slope(parameters, shifts, k)
 
         def above(code):

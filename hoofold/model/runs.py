@@ -10,7 +10,7 @@ import numpy as np
 
 from .. import spice
 from ..spice import ROOT, SpiceError
-from .parameters import CODES, COMPARATORS, check, ring_weights_from_lengths
+from .parameters import CODES, COMPARATORS, TRIMMED, check, ring_weights_from_lengths
 
 DECKS = ROOT / "benches" / "model"
 CHAIN_CODES = tuple(range(16))
@@ -25,7 +25,7 @@ MISMATCH_RUNS = ("chain_offsets", "edge_offsets", "comparator_offsets")
 
 # Longest first, so that the pool ends together.
 RUN_ORDER = ("hold_hd3", "front_curves", "comparator_offsets", "chain_offsets", "hold_tau", "chain_step",
-             "edge_offsets", "comparator_noise")
+             "edge_offsets", "hold_trim", "comparator_noise")
 
 
 class Runs:
@@ -177,6 +177,14 @@ def hold_hd3(text):
             "hold_cubic_sign": cubic_sign(*parts)}
 
 
+def hold_trim(text):
+    """Trim-mode sample against the normal-mode sample of the same tap pair at P0 and P7, input-
+    referred; the model takes P1 to P6 on the straight line between them."""
+    found = spice.figures(text)
+    ends = [_figure(found, f"trim_offset_{name}_mv", "hold_trim") for name in ("p0", "p7")]
+    return {"trim_offset_mv": np.linspace(ends[0], ends[1], TRIMMED)}
+
+
 def comparator_noise(text):
     found = spice.figures(text)
     noise = _figure(found, "noise_uv", "comparator_noise")
@@ -203,6 +211,7 @@ def parameters(runs, logs, netlist):
     found |= front_curves(logs["front_curves"][1], netlist)
     found |= hold_tau(logs["hold_tau"][0])
     found |= hold_hd3(logs["hold_hd3"][0])
+    found |= hold_trim(logs["hold_trim"][0])
     found |= comparator_noise(logs["comparator_noise"][0])
     found |= chain_step(logs["chain_step"][0])
     found["runs"] = {name: {"deck": f"benches/model/{name}.sp", "mismatch": name in MISMATCH_RUNS and runs.seed is not None,

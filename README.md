@@ -112,6 +112,7 @@ slow`, and a converter bench as `python3 -m hoofold.bench residual --corner tt -
 | model | block runs of the model at the corner and seed, then 200 model draws and a 2,048-sample spectrum (`doc/model.rst`) | `linearity_yield_pct`, `sndr_db`, `sfdr_db` |
 | agreement | whole core, untrimmed: every transition bisected at the input, against the model fed from block runs of the seed's own draws | `max_error_lsb`, `resolution_lsb` |
 | sequencer_bench, sequencer_reset, sequencer_flow | trim_seq in Verilator around a model of the chain, in Icarus, and through the stock OpenROAD flow (`doc/sequencer.rst`) | `failures`, `unknown_outputs`, `route_violations`, `slack_slow_ns`, `slack_fast_ns` |
+| trim_sample (by hand) | short netlist, codes at 8: each tap pair held in trim mode for three samples, then the same level through INP and INN for two, read in mid-hold against the live tap pair | `trim_sample_judged_pK_mv` and `trim_sample_settled_pK_mv`, the trim-mode sample less the normal-mode one |
 | trim_cell (`signoff/trim_preamp.toml`) | the extracted trim_preamp between a preamp1 and a folder input, DC crossings at codes 0, 7, 8 and 15 and settling at 250 MS/s | `range_mv`, `step_mv`, the settling errors |
 
 The short netlist (`hoofold_chain`) keeps the four comparators at m = 0, which

@@ -22,6 +22,9 @@ which moved its codes at random against this error.
 
 ## Fix
 
-Not made. The trim-mode held level has to come within a fraction of a millivolt of the
-normal path (hold_trim_mode), or the step has to come down at tt while still covering ±15 mV
-at cold (trim_step). The row fails CI until one of them lands.
+The cause was only partly the held error of trim mode with no mismatch. On seed 16 the trim-mode
+sample lay 1.9 mV above the normal-mode sample of the same tap pair at P2. Most of that came from
+the length mismatch of the single 24 um main switches, and the rest from a gain error that the tap
+dip leaves (`hold-switch-length-mismatch.md`). The main switches are now eight 3 um fingers, and
+the calibration path's cross caps restore its gain at tt. The difference is then within 0.6 mV on
+four seeds. The trim step is unchanged.
