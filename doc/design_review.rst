@@ -224,13 +224,17 @@ it (V). Each finding below names the run that covers it in this cut.
      - One sampling path: an identical bootstrapped switch on the same hold nodes,
        gated by TRK through the same cells, behind bootstrapped tap selects.
      - residual row over 20 seeds at tt, and ``benches/blocks/track_hold_cal.sp``.
-       The residual bench at tt gives 1.92 to 3.98 mV at the input after trim over seeds
-       1 to 20, run one seed at a time (seed 1: 5.60 mV held), against 10.2 mV for seed 3
-       on the first cut. Met, with seeds 10 and 16 at 3.98 mV. In track_hold_cal the held difference of a tap in trim mode differs
-       from the same level through INP and INN by 0.71 mV at tt and 2.21 mV at slow
-       (limit 0.5 mV), and the hold nodes end the track phase in trim mode 6.45 mV (tt)
-       and 7.98 mV (slow) below their taps, mostly in common mode (limit 1.25 mV).
-       Open, in signoff/pending as hold_trim_mode.
+       The first cut gave 10.2 mV for seed 3. Once the search judged codes as trim_seq
+       does, the CI run on 26fe5b0 gave 4.31 mV on seed 16. The cause was the length
+       mismatch of the single 24 um hold switches, which each path left on its own sample,
+       together with a gain error of the trim path
+       (``doc/notes/hold-switch-length-mismatch.md``). With the switches drawn as eight
+       fingers and the calibration cross caps at 6.8 fF, ``signoff sim signoff/hoofold.toml
+       residual --corner tt`` on 3d78a48 gave 2.27 to 3.98 mV over seeds 1 to 20, all new
+       draws, and the bench's near window now ends at the limit
+       (``doc/notes/residual-bisection-window.md``). ``benches/model/hold_trim.sp`` gives
+       a trim-mode sample within 0.07 mV of the normal one at tt, but −3.14 and +3.47 mV at P0
+       and P7 at slow (limit 0.5 mV). Open, in signoff/pending as hold_trim_mode.
    * - L2
      - The hold nodes stepped 75 mV in common mode at every sampling edge, which each
        preamp1 pair saw as a differential input.

@@ -418,7 +418,10 @@ def arguments(name, argv):
 
 # The search leaves the crossing between the tap and one step above it, so the bisection starts
 # in a window just wider than that and falls back to a wide one when the crossing is not inside.
-NEAR_WINDOW_MV, NEAR_STEPS = (-1.0, 4.5), 4
+# The near window ends at the specification's 4 mV, so that a crossing within a bisection step
+# of the limit is never reported on the wrong side of it: one beyond it is bisected again in the
+# wide window (doc/notes/residual-bisection-window.md).
+NEAR_WINDOW_MV, NEAR_STEPS = (-1.0, 4.0), 4
 WIDE_WINDOW_MV, WIDE_STEPS = (-16.0, 16.0), 8
 READ_AFTER_EDGE = 3.5e-9
 HOLD_PROBE_AFTER_EDGE = 2.0e-9
