@@ -201,6 +201,13 @@ the power run.
      - 41,924 s
      - 6,156 s
      - 80 s
+   * - 166a3f2
+     - the hold switches as eight fingers each, the model's ninth deck (hold_trim), the
+       mended model bench; passed (hoofold SIGNOFF OPEN, trim_preamp SIGNOFF PASS)
+     - 106 min 35 s
+     - 46,847 s
+     - 5,877 s
+     - 454 s
 
 Wall times in the run on baef20c, from the start of the spec check:
 
@@ -229,6 +236,11 @@ each and the power run 14 minutes, all side by side on a loaded machine. The mod
 two runs stopped within a minute, so a whole run with the mended model bench will take about
 an hour of CPU more: four runs of about 950 s, two for the rows and two for the planted
 fault, or some 8 minutes on eight cores.
+
+In the run on 166a3f2 the ramps took 38 to 40 minutes, the residual seeds 20.5 minutes each on
+average (24,578 s of wall time over the 20), the agreement seeds 29 and 22 minutes, the power run
+16 minutes and each model run 12 minutes. The fault check took 454 s, because it now runs the
+model bench at slow twice for the planted comparator fault.
 
 On baef20c, the four ramps and the 20 residual seeds were 90% of the CPU, and the machine stays full
 until the last residual seeds, so the run takes about its CPU time over eight. The

@@ -71,9 +71,9 @@ Performance
 
 Every row of the two sign-off configurations is below, with its limit, the figure at each
 corner it is judged at and the source. Transistor figures are ngspice 45 runs of the
-schematic cells with the drawn trim_preamp's extraction, from the CI run on commit 26fe5b0.
-Model figures come from the Python model fed by block runs at the same corner, and were
-made by ``signoff sim signoff/hoofold.toml model --corner slow`` on the commit after it.
+schematic cells with the drawn trim_preamp's extraction, from the CI run on commit 166a3f2.
+Model figures come from the Python model fed by block runs at the same corner, in the same
+run.
 The margin is taken from the worst corner or seed.
 
 .. list-table::
@@ -98,19 +98,19 @@ The margin is taken from the worst corner or seed.
      - transistors
    * - trim residual, 20 seeds
      - ≤ 4 mV
-     - 4.31 mV
+     - 3.81 mV
      -
      -
      -
-     - −0.31 mV (missed, seed 16)
+     - 0.19 mV (seed 14)
      - transistors
    * - trim range, smaller side
      - ≥ 15 mV
      - 21.19 mV
      - 28.81 mV
-     - 18.12 mV
+     - 18.11 mV
      - 20.39 mV
-     - 3.12 mV
+     - 3.11 mV
      - transistors
    * - trim range of the drawn cell alone
      - ≥ 15 mV
@@ -131,7 +131,7 @@ The margin is taken from the worst corner or seed.
    * - linearity yield after trim, 200 draws
      - ≥ 99%
      -
-     - 2% and 1.5% (seeds 1 and 2)
+     - 2% and 3% (seeds 1 and 2)
      -
      -
      - missed
@@ -139,22 +139,22 @@ The margin is taken from the worst corner or seed.
    * - SNDR, near-Nyquist input
      - ≥ 34 dB
      -
-     - 34.49 and 34.63 dB (seeds 1 and 2)
+     - 34.37 and 34.60 dB (seeds 1 and 2)
      -
      -
-     - 0.49 dB
+     - 0.37 dB
      - model
    * - SFDR (stretch)
      - ≥ 45 dB
      -
-     - 43.34 and 43.76 dB
+     - 42.52 and 43.42 dB
      -
      -
      - missed
      - model
    * - model against transistors, untrimmed levels
      - ≤ 0.15 LSB
-     - 0.50 and 0.46 LSB (seeds 1 and 2)
+     - 0.41 and 0.43 LSB (seeds 1 and 2)
      -
      -
      -
@@ -162,7 +162,7 @@ The margin is taken from the worst corner or seed.
      - model and transistors
    * - untrimmed crossing rms (stretch)
      - < 3 mV
-     - 3.82 mV
+     - 4.23 mV
      -
      -
      -
@@ -193,19 +193,20 @@ The margin is taken from the worst corner or seed.
      - met
      - drawn layout
 
-At tt the transistors' own 64-sample record at 121 MHz gives 37.37 dB of SNDR and 46.67 dB
-of SFDR (power bench, every code at 8, no mismatch), and the model gives 37.09 dB on the same
-record. The ramps' DNL and INL are −0.326 and +0.317 LSB at tt, −0.331 and +0.453 at slow,
-+0.353 and +0.508 at cold and +0.343 and +0.548 at fast. The residual row is missed on one
-seed of twenty because the trim-mode sample of a tap differs from the same level through
-INP and INN, and the linearity and agreement rows because of the comparator's offset and
-its behaviour on the ring. These rows stand in ``signoff/pending`` with their notes.
+At tt the transistors' own 64-sample record at 121 MHz gives 34.89 dB of SNDR and 41.93 dB
+of SFDR (power bench, every code at 8, no mismatch). Before the hold switch was fingered
+(26fe5b0) it gave 37.37 and 46.67 dB, and 13 of the 64 codes now differ by one LSB. The
+ramps' DNL and INL are −0.329 and +0.366 LSB at tt, −0.333 and +0.355 at slow, +0.353 and
+−0.526 at cold and +0.343 and +0.516 at fast. The narrow codes beside each trimmed crossing
+get exactly three samples at every corner (ring_kickback in ``signoff/pending``). The
+linearity and agreement rows are missed because of the comparator's offset and its behaviour
+on the ring. These rows stand in ``signoff/pending`` with their notes.
 
 Power by block
 --------------
 
 The power bench at tt converts a full-scale 121 MHz sine on the whole transistor netlist
-and averages the supplies over 64 samples (run on ce73a1a): 8.74 mW from VDDA and 2.24 mW
+and averages the supplies over 64 samples (CI run on 166a3f2, as on ce73a1a): 8.74 mW from VDDA and 2.24 mW
 from VDDD, 10.98 mW in all against the specification's 12 mW. The reference ladder draws
 about 1 mA a string from REFT and is not counted. The bench does not split the supplies by
 block, so the split below is the plan's budget from each block's bias current, given only

@@ -16,7 +16,11 @@ is the likely cause, as the comparator then resolves too slowly, but this was no
 
 ## Fix
 
-The near window now ends at +4.0 mV. A crossing below the limit is bracketed to 0.31 mV and
-reported below it. A crossing above the limit is bisected again in the wide window to 0.125 mV
-and reported above it. The bench can then no longer put a crossing near the limit on the wrong
-side of it. Seed 14 is judged by the next whole run.
+The near window now ends at +4.0 mV. A crossing below 3.69 mV is bracketed to 0.31 mV and
+reported below the limit. Every decision of the near bisection says "below" for a crossing in
+its top bracket (3.69 to 4.0 mV) just as for one beyond the limit. Both are therefore bisected
+again in the wide window to 0.125 mV, and each is reported on its own side of the limit. The
+bench can no longer put a crossing near the limit on the wrong side of it.
+
+In the CI run on 166a3f2, seed 14 went to the wide window and gave 3.81 mV (P4). The crossing
+therefore lies between 3.75 and 3.88 mV, inside the limit.

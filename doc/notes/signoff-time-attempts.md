@@ -78,3 +78,11 @@ stopping early (doc/notes/model-cells-file-clash.md); with it mended, about 8 mi
 are to be expected. The agreement bench alone needs about 3,800 s of CPU a seed, and the
 d_cosim decks that the issue asked for in the residual and ramp benches would roughly double
 the residual's 20 seeds (doc/notes/trim-cosim-time-points.md), so they stay out of CI.
+
+## The run with the fingered hold switch
+
+The CI run on 166a3f2 passed. It took 106 min 35 s and 46,847 s of user CPU (spec check
+5,877 s, fault check 454 s). It added 28 devices to track_hold, the model's ninth deck
+(40 s at slow) and the mended model bench, which also runs twice more in the fault check.
+No change in this run aimed at the time, so the 60-minute target stays missed, as recorded
+in signoff/pending (signoff_time).
