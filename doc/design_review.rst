@@ -311,11 +311,14 @@ it (V). Each finding below names the run that covers it in this cut.
      - The chain settles to 0.1 LSB at the strobe, and the model carries the residue.
      - The power bench now converts one coherent record of 64 samples at 121 MHz from its
        two windows and prints its SNDR: 37.37 dB and SFDR 46.67 dB at tt, no mismatch, all
-       codes at 8 (run on ce73a1a). The model on the same record gives 37.09 dB
+       codes at 8 (run on ce73a1a). The model on the same record gave 37.09 dB
        (``python3 -m hoofold.model power`` with the tt parameters, doc/model.rst), 0.28 dB
-       apart. At slow the model gives 34.49 and 34.63 dB (median of 100 draws, seeds 1
-       and 2), so the sndr row is met with about 0.5 dB of room. chain_step at slow still
-       leaves 2.76 mV (R2 above).
+       apart. With the hold switches as eight fingers, the CI run on 166a3f2 gives 34.89 dB
+       and 41.93 dB on the transistors. The model with tt parameters from a run on ce24813
+       gives 36.18 dB, 1.29 dB apart against the 1 dB aimed at. This is open in
+       signoff/pending as model_record_tt. At slow the model gives 34.37 and 34.60 dB
+       (median of 100 draws, seeds 1 and 2, CI run on 166a3f2), so the sndr row is met with
+       0.37 dB of room. chain_step at slow still leaves 2.76 mV (R2 above).
    * - V1
      - Mismatch draws follow a netlist's device order, so a block deck or the chain gives
        a device other draws than the whole core for the same seed.
