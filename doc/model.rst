@@ -298,3 +298,6 @@ bench now converts the same record on the transistors and prints its SNDR: 37.37
 code at 8 (run on ce73a1a), 0.28 dB above the model's 37.09 dB. The model's sampling instant of
 0.22 ns is the one taken for that comparison; the power bench does not measure its own. The
 model at tt carries no strobe kick, which ``ring_strobe_kick.sp`` puts at ±0.3 LSB at tt.
+With the hold switches drawn as eight fingers, the transistors give 34.89 dB on that record
+(CI run on 166a3f2). The model gives 36.18 dB on tt parameters from a run on ce24813, 1.29 dB
+apart (model_record_tt in ``signoff/pending``).
