@@ -114,9 +114,10 @@ def search(parameters, preamp_offset_mv, comparator_offset_mv, rng=None):
         missing = [f"P{k}" for k in np.nonzero(np.isnan(at_start))[0]]
         raise ModelError(f"no crossing at code 8 for {', '.join(missing)}")
     noise = float(parameters["comparator_noise_mv"])
+    held_offsets = _vector(parameters["trim_offset_mv"], TRIMMED, "trim-mode sample offsets")
     codes, flags = np.full(TRIMMED, START_CODE), np.zeros(TRIMMED, int)
     for k in range(TRIMMED):
-        tap = pair_tap_mv(k + 1) + float(np.asarray(parameters["trim_offset_mv"], float)[k])
+        tap = pair_tap_mv(k + 1) + held_offsets[k]
         slope = _node_slope(parameters, shifts, k)
 
         def above(code):

@@ -68,3 +68,21 @@ the model: +0.07 and −0.06 mV at tt, −3.14 and +3.47 mV at slow, −3.10 and
 and +0.48 and −0.56 mV at fast. The gain of the trim path away from tt is not mended. It stays
 in signoff/pending (hold_trim_mode), and the model now takes it into its search at the run's
 corner.
+
+## What the fix cost
+
+The CI run on 166a3f2 (with the fingers) showed two costs:
+- **Tracking time constant.** The model's `hold_tau.sp` deck at slow, seed 1, rose from a mean
+  of 73.9 ps and 103.7 ps at the worst level to 80.9 and 115.7 ps, against 100 ps.
+- **The transistors' 64-sample record at tt** (codes at 8) fell from 37.37 to 34.89 dB SNDR.
+  13 of the 64 codes moved by one LSB. The model gives 36.18 dB on that record, on tt
+  parameters from a run on ce24813, 1.29 dB apart against the 1 dB aimed at.
+
+The likely cause is the netlist: each finger is a device with its own source and drain junctions
+and no areas given, while drawn fingers share their diffusions. This was not checked, and
+track_hold_tau.sp was not rerun. Junction areas for shared diffusions, or a wider switch, are the
+next steps. Both costs stand in signoff/pending as hold_tau_fingers and model_record_tt.
+
+The cross-cap fix matches the trim path's gain at tt only. Its cause, the tap dip from the
+bootstrap refill, is left in place. At slow and cold the trim-mode sample is still off by −3.1
+and +3.5 mV at P0 and P7 (hold_trim_mode).
