@@ -164,9 +164,12 @@ def advance(time_expression):
 
 # As trim_seq does, the search puts a code on at a falling edge of CLK, lets the sample after
 # it settle, and reads the decision of the sample after that on the falling edge 6 ns after
-# its sampling edge, three clocks after the change, where it puts the next code on.
+# its sampling edge, three clocks after the change, where it puts the next code on. The first
+# code of each preamp, which goes on with a new tap pair, waits TAP_SETTLE_CLOCKS more, as
+# trim_seq's TAP_SETTLE_CLOCKS does.
 SEARCH_READ_AFTER_EDGE = 2e-9
 SEARCH_CLOCKS = 3
+TAP_SETTLE_CLOCKS = 0
 
 
 def search_control(setup, k):
@@ -179,7 +182,7 @@ def search_control(setup, k):
     lines = [f"* search of P{k}", "alter vcal_en dc = " + str(vdd)]
     lines += [f"alter vcal_sel{b} dc = {vdd if k >> b & 1 else 0}" for b in range(3)]
     lines += ["let code = 8", "let direction = 0", "let done = 0", "let flag = 0", "let steps = 0",
-              "while done eq 0"]
+              f"let edge = edge + {TAP_SETTLE_CLOCKS}*period", "while done eq 0"]
     lines += ["  " + line for line in code_alters(k, "code", vdd)]
     lines += [f"  let edge = edge + {SEARCH_CLOCKS}*period"] + ["  " + line for line in advance(f"edge + {SEARCH_READ_AFTER_EDGE}")]
     lines += [f"  let bit = v(fine{comparator})[length(time)-1] gt {vdd / 2}",
@@ -233,6 +236,12 @@ def start_transient():
     return ["stop when time > $&edge", tran(FIRST_EDGE + 400 * PERIOD)]
 
 
+def start_search():
+    """The transient up to the falling edge after the warm-up, where trim_seq puts CAL_EN and
+    P0's first code on."""
+    return [f"let until = edge + {SEARCH_READ_AFTER_EDGE}", "stop when time > $&until", tran(FIRST_EDGE + 400 * PERIOD)]
+
+
 def searches(setup):
     lines = []
     for k in range(PREAMPS):
@@ -256,7 +265,7 @@ def run_search(setup):
     short netlist."""
     body = stimulus(setup, "hoofold_chain")
     body += "\n.save v(fine0) v(fine8) v(fine16) v(fine24)\n"
-    control = ["set noaskquit"] + timing_vectors() + start_transient() + searches(setup)
+    control = ["set noaskquit"] + timing_vectors() + start_search() + searches(setup)
     deck = setup.deck("trim search on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
     text = spice.run(deck, setup.folder / "search", "search", minutes=60)
     return parse_search(text)
@@ -621,7 +630,7 @@ def residual(setup):
     control = ["set noaskquit"] + [f"set tap_p{k} = {found[f'tap_p{k}']:.6f}" for k in range(PREAMPS)]
     for k in range(PREAMPS):
         control += fixed_code_alters(k, 8, setup.vdd)
-    control += timing_vectors() + start_transient() + searches(setup) + ["alter vcal_en dc = 0"]
+    control += timing_vectors() + start_search() + searches(setup) + ["alter vcal_en dc = 0"]
     for k in range(PREAMPS):
         control += bisection_control(setup, k)
     deck = setup.deck("trim residual on the short netlist", body + "\n.control\n" + "\n".join(control) + "\n.endc")
@@ -665,10 +674,58 @@ def residual_on_sequencer(setup):
     return residual_figures(found, codes, flags, lags)
 
 
+# First judged sample against the settled trim-mode sample. As in trim_seq, CAL_EN and CAL_SEL
+# change on falling edges, CAL_EN together with P0's select and each CAL_SEL with the next
+# preamp's, and every tap pair is held for TRIM_SETTLE_SAMPLES samples. The held difference of
+# the sample that trim_seq judges first after the change is compared with that of the last.
+TRIM_SETTLE_SAMPLES = 8
+
+
+def first_judged_sample():
+    """Index of the sample that trim_seq judges first after a change of tap pair, counting from
+    the one taken 2 ns after the change."""
+    return 1 + TAP_SETTLE_CLOCKS
+
+
+def trim_settle_control(setup, k):
+    core = "xdut.xfront"
+    held = f"1000*(v({core}.hp)[length(time)-1] - v({core}.hn)[length(time)-1])"
+    lines = [f"* tap pair {k + 1} from a falling edge"]
+    lines += [f"alter vcal_en dc = {setup.vdd}"] if k == 0 else []
+    lines += [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
+    for index in range(TRIM_SETTLE_SAMPLES):
+        lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
+        lines += [f"let held_s{index} = {held}"]
+    lines += advance(f"edge + {SEARCH_READ_AFTER_EDGE}")
+    lines += [f"let first_sample = held_s{first_judged_sample()} - held_s{TRIM_SETTLE_SAMPLES - 1}",
+              f"echo first_sample_p{k}_mv = $&first_sample",
+              f"echo settled_sample_p{k}_mv = $&held_s{TRIM_SETTLE_SAMPLES - 1}"]
+    return lines
+
+
+def trim_settle(setup):
+    body = stimulus(setup, "hoofold_chain") + "\n.save v(xdut.xfront.hp) v(xdut.xfront.hn)\n"
+    control = ["set noaskquit"] + timing_vectors() + start_search()
+    for k in range(PREAMPS):
+        control += trim_settle_control(setup, k)
+    deck = setup.deck("first judged trim-mode sample against the settled one on the short netlist",
+                      body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    found = spice.figures(spice.run(deck, setup.folder / "trim_settle", "trim_settle", minutes=30))
+    names = [f"first_sample_p{k}_mv" for k in range(PREAMPS)]
+    missing = [name for name in names + [f"settled_sample_p{k}_mv" for k in range(PREAMPS)] if name not in found]
+    if missing:
+        raise SpiceError(f"the trim_settle run printed no {missing[0]}")
+    figures = {name: found[name] for name in names}
+    figures |= {f"settled_sample_p{k}_mv": found[f"settled_sample_p{k}_mv"] for k in range(PREAMPS)}
+    figures["first_judged_sample"] = first_judged_sample()
+    figures["first_sample_max_mv"] = max(abs(found[name]) for name in names)
+    return figures
+
+
 # Trim-mode sample against the normal-mode sample, run by hand: for each tap pair, the held
-# difference against the live tap pair in mid-hold, on the sample the search judges (the second
-# after the tap pair is picked) and on the next, in trim mode; then the same with INP and INN
-# on the live tap pair. Their difference is what the search errs by, input-referred.
+# difference against the live tap pair in mid-hold on the last of TRIM_SETTLE_SAMPLES samples in
+# trim mode, then the same with INP and INN on the live tap pair. Their difference is what the
+# search errs by, input-referred, once the calibration path has settled.
 
 SAMPLE_PROBE_AFTER_EDGE = 1.5e-9
 
@@ -679,17 +736,16 @@ def trim_sample_control(setup, k):
     pair = f"v({core}.ta{k + 1})[length(time)-1] - v({core}.tb{k + 1})[length(time)-1]"
     lines = [f"* trim-mode and normal-mode samples of tap pair {k + 1}", f"alter vcal_en dc = {setup.vdd}"]
     lines += [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
-    for index in range(3):
+    for index in range(TRIM_SETTLE_SAMPLES):
         lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
-        lines += [f"let trim_s{index} = 1000*({held} - ({pair}))"]
+    lines += [f"let trim_sample = 1000*({held} - ({pair}))"]
     lines += ["alter vcal_en dc = 0", f"alter vdiff dc = {tap_mv(k) / 2000}",
               "let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
     lines += [f"let live = {pair}", "alter vdiff dc = live/2"]
     for index in range(2):
         lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
         lines += [f"let normal_s{index} = 1000*({held} - ({pair}))"]
-    lines += ["let judged = trim_s1 - normal_s1", "let settled = trim_s2 - normal_s1",
-              f"echo trim_sample_judged_p{k}_mv = $&judged", f"echo trim_sample_settled_p{k}_mv = $&settled"]
+    lines += ["let settled = trim_sample - normal_s1", f"echo trim_sample_settled_p{k}_mv = $&settled"]
     return lines
 
 
@@ -704,14 +760,12 @@ def trim_sample(setup):
     deck = setup.deck("trim-mode sample against normal-mode sample on the short netlist",
                       body + "\n.control\n" + "\n".join(control) + "\n.endc")
     found = spice.figures(spice.run(deck, setup.folder / "trim_sample", "trim_sample", minutes=60))
-    figures = {}
-    for kind in ("judged", "settled"):
-        names = [f"trim_sample_{kind}_p{k}_mv" for k in range(PREAMPS)]
-        missing = [name for name in names if name not in found]
-        if missing:
-            raise SpiceError(f"the trim_sample run printed no {missing[0]}")
-        figures |= {name: found[name] for name in names}
-        figures[f"trim_sample_{kind}_max_mv"] = max(abs(found[name]) for name in names)
+    names = [f"trim_sample_settled_p{k}_mv" for k in range(PREAMPS)]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"the trim_sample run printed no {missing[0]}")
+    figures = {name: found[name] for name in names}
+    figures["trim_sample_settled_max_mv"] = max(abs(found[name]) for name in names)
     return figures
 
 
@@ -868,7 +922,8 @@ def power(setup):
 
 
 BENCHES = {"residual": residual, "trim_range": trim_range, "ramp": ramp, "power": power,
-           "residual_sequencer": residual_on_sequencer, "trim_sample": trim_sample}
+           "residual_sequencer": residual_on_sequencer, "trim_sample": trim_sample,
+           "trim_settle": trim_settle}
 
 
 def main(argv=None):
