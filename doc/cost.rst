@@ -37,9 +37,13 @@ Integration
      - each deck's own, Gear with ``reltol=1e-4`` or ``1e-5`` (``doc/model.rst``); ``hold_trim.sp``
        takes the converter's settings (16 cycles of the front, 40 s of CPU at slow)
      - ``benches/model/*.sp``
+   * - trim_settle
+     - the converter's settings; 68 cycles of the short netlist, 3.9 to 4.3 minutes of CPU a
+       corner (tt, slow, cold and fast side by side with three other runs)
+     - ``trim_settle_control`` in ``hoofold/bench.py``
    * - trim_sample (by hand)
-     - the converter's settings; 48 cycles of the short netlist, about 9 minutes of CPU at tt
-       on a shared machine
+     - the converter's settings; 92 cycles of the short netlist (not timed since it went
+       from three trim-mode samples a tap pair to eight)
      - ``trim_sample_control`` in ``hoofold/bench.py``
    * - trim_seq in d_cosim (make trim, residual_sequencer)
      - the converter's settings; bridges and the model with 10 ps delays
@@ -109,13 +113,13 @@ Cost of the converter benches
      - what it simulates
      - measured (shared machine)
    * - ramp
-     - the search on the short netlist (three clocks a judged code, about 50 to 60
-       cycles), then 306 samples of the whole
+     - the search on the short netlist (three clocks a judged code and two more for each
+       tap pair, about 66 to 76 cycles), then 306 samples of the whole
        core in four runs side by side, each with three cycles of warm-up
      - 3,512 s of CPU and 30.3 minutes at tt, with a machine load of 7 to 13
    * - residual
-     - the static sweep at code 8 (about 210 points) in a deck of its own, then about 50
-       to 60 cycles of search and 32 cycles of bisection on the short netlist, 8 more cycles
+     - the static sweep at code 8 (about 210 points) in a deck of its own, then about 66
+       to 76 cycles of search and 32 cycles of bisection on the short netlist, 8 more cycles
        for each crossing outside the first window
      - 645 to 889 s of CPU a seed at tt (seeds 7, 10, 11, 13, 14, 16, 18, 19 and 20,
        machine load 7 to 13)

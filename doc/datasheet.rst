@@ -234,8 +234,9 @@ CLK running:
 2. The sequencer takes over the calibration path. For each of P0 to P7 in turn it samples
    that preamp's own tap pair through the same sampling switch, hold nodes and chain as in
    conversion, searches its code from 8 and keeps the lowest code that puts the crossing at
-   or above the tap. Each judged code takes three clocks, and a whole trim takes 93 to 261
-   clocks.
+   or above the tap. Each judged code takes three clocks, and the first code of each preamp
+   two more, while the calibration path settles to the new tap pair. A whole trim takes 109
+   to 277 clocks.
 3. Sample TRIM_SO on rising edges of CLK. The frame is a start bit of 1, then the 32 code
    bits (P0 first, least significant bit first), then the 8 saturation flags (P0 first).
    TRIM_SO idles low, and TRIM_DONE rises on the clock after the last flag.

@@ -351,9 +351,9 @@ it (V). Each finding below names the run that covers it in this cut.
      - medium
      - The sequencer registers FINE on the falling edge 6 ns after its sampling edge.
      - trim_seq registers FINE on the falling edge. The stock flow run of
-       ``python3 -m hoofold.sequencer flow`` gives 0.236 ns of slack at slow and 0.070 ns at
-       fast with a 5% derate, both hold on the reset synchroniser; setup on FINE at slow is
-       0.552 ns.
+       ``python3 -m hoofold.sequencer flow`` gives 0.231 ns of slack at slow and 0.069 ns at
+       fast with a 5% derate, both hold, and 0.594 ns of setup slack at slow
+       (``doc/sequencer.rst``).
    * - V5
      - A 3% sampling gain error would spend 10.5 mV of the trim range at P0 and P7.
      - medium
@@ -361,3 +361,9 @@ it (V). Each finding below names the run that covers it in this cut.
      - ``benches/blocks/track_hold_pedestal.sp``: the gain error is 0.061% at tt,
        −0.292% at slow and −0.174% at cold. Met. No preamp saturated in the residual run
        at tt, seed 1, on this track_hold.
+   * - T1
+     - trim_seq judged each preamp's first code 6 ns after CAL_EN or CAL_SEL changed. At cold
+       that sample lay up to 20 mV from the settled one, and two tt draws kept P0 one code high.
+     - high
+     - trim_seq waits two more clocks for a new tap pair.
+     - The trim_settle row, at every corner (``doc/sequencer.rst``).

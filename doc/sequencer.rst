@@ -53,11 +53,11 @@ crossing    codes judged        kept
 
 The search of a preamp ends at code 0 if the crossing is still above there, or at 15 if
 it is still not above, and that preamp's saturation flag is set. It judges 2 to 9 codes a
-preamp at 3 clocks a code, so a preamp takes 6 to 27 clocks. Once a preamp stops, the next
-one's select and code 8 go on at the same edge. After P7 stops, cal_en drops and the input
-path returns to INP and INN, while the search codes stay on the DACs as long as TRIM_EN is
-high. A whole trim, from TRIM_EN rising to TRIM_DONE, takes between 93 and 261 clocks
-(0.4 to 1.0 µs).
+preamp at 3 clocks a code, and the first code waits 2 clocks more for the new tap pair, so a
+preamp takes 8 to 29 clocks. Once a preamp stops, the next one's select and code 8 go on at
+the same edge. After P7 stops, cal_en drops and the input path returns to INP and INN, while
+the search codes stay on the DACs as long as TRIM_EN is high. A whole trim, from TRIM_EN
+rising to TRIM_DONE, takes between 109 and 277 clocks (0.44 to 1.11 µs).
 
 Timing
 ------
@@ -70,10 +70,8 @@ it with about 2 ns of setup and 0.3 ns of hold, and we change the code on that s
 A code put on at a falling edge has only the track phase before the next rising edge, so
 the sample taken there has not settled to the new code. We ignore that settling sample
 and judge the code on the sample after it, 6 ns after the change, whose FINE is
-registered 12 ns after the change. Each code therefore takes three clocks. The same holds
-for the first code of every preamp, where cal_sel (and for P0, cal_en) changes together
-with the code and the new tap gets the whole settling cycle to reach the hold nodes. For
-a code put on at the falling edge t:
+registered 12 ns after the change. Each code therefore takes three clocks. For a code put
+on at the falling edge t:
 
 ============  ==========================================================================
 time          event
@@ -92,6 +90,30 @@ The events at t + 4, t + 8 and t + 12 ns are falling edges of CLK, and the sampl
 taken on rising edges. FINE reaches the registers through a short path only. Both outcomes
 of a judgement are worked out from the state and registered on the two ignored edges, and
 the FINE bit just selects between them at t + 12 ns.
+
+The first code of every preamp goes on together with cal_sel (and for P0, cal_en), and the
+calibration path needs several samples to follow a new tap pair. The select switch of the
+new tap is only just closed when the track phase begins, and through it the hold nodes
+close about eight ninths of the step left on each sample at slow and cold, so a step of
+100 mV between tap pairs still leaves about 9 mV on the sample at t + 6 ns at cold. The
+sequencer therefore waits ``TAP_SETTLE_CLOCKS`` = 2 clocks before that code's three, judges
+it on the sample at t + 14 ns and registers the decision at t + 20 ns.
+
+============  ==========================================================================
+time          event
+============  ==========================================================================
+t             cal_sel (and for P0, cal_en) and code 8 go on
+t + 2 ns      first sample of the new tap pair
+t + 6 ns      second sample
+t + 10 ns     third sample
+t + 14 ns     the sample that judges code 8 is taken
+t + 20 ns     FINE is registered and the next code goes on
+============  ==========================================================================
+
+The ``trim_settle`` bench (``python3 -m hoofold.bench trim_settle``) holds the held
+difference of the judged sample to within 0.5 mV of the settled one at every corner. On
+the short netlist without mismatch it gave 0.003 mV at tt, 0.149 mV at slow, 0.286 mV at
+cold and 0.010 mV at fast, all on P0 after cal_en rises (runs ``build/bench/trim_settle-CORNER``).
 
 Frame
 -----
@@ -120,13 +142,15 @@ figures as ``name = number`` lines. They work in ``$SIGNOFF_DIR``, or by hand in
 ``benches/sequencer/sequencer_bench.cpp`` around the RTL in Verilator. Its model gives
 each preamp an offset and a trim step, and FINE of a sample comes from the code on
 dac_code and the selected tap at the slow corner's 3.9 ns. At the next strobe FINE turns
-to noise. A sample taken less than one period after its code or tap moved gives the
-opposite of the settled decision, so a sequencer that judges the settling sample gets
-every code wrong. Only the observing comparator carries a decision, and the other 31 bits
+to noise. A sample taken less than one period after its code moved, or less than three
+after cal_en or cal_sel moved, gives the opposite of the settled decision, so a sequencer
+that judges the settling sample, or the first code of a preamp too early, gets those codes
+wrong. Only the observing comparator carries a decision, and the other 31 bits
 are noise. The bench counts every check that fails. It checks:
 
 - the codes on the DACs and in the frame against the search rule, and the flags,
 - that each preamp starts at code 8, steps by one code and holds each code three clocks,
+  and its first code five,
 - that no output moves on a rising edge,
 - the frame's timing, and normal mode before and after each trim.
 
@@ -158,8 +182,9 @@ switches and the track_hold select the hold phase.
 Results
 -------
 
-Each bench below was run once by hand on commit 89724b1, from the project's root, in its
-default folder under ``build/sequencer/``. The slacks are in ns.
+Each bench below was run once by hand on the RTL with ``TAP_SETTLE_CLOCKS`` = 2 (commit
+COMMIT), from the project's root, in its default folder under ``build/sequencer/``. The
+slacks are in ns.
 
 ========================================  =====  ==========================
 figure                                    limit  result
@@ -167,18 +192,22 @@ figure                                    limit  result
 sequencer_bench.failures                  0      0 (12 cases)
 sequencer_reset.unknown_outputs           0      0 (3 checks)
 sequencer_flow.route_violations           0      0
-sequencer_flow.slack_slow_ns              ≥ 0    0.236 (hold; setup 0.552)
-sequencer_flow.slack_fast_ns              ≥ 0    0.070 (hold; setup 1.391)
+sequencer_flow.slack_slow_ns              ≥ 0    0.231 (hold; setup 0.594)
+sequencer_flow.slack_fast_ns              ≥ 0    0.069 (hold; setup 1.360)
 ========================================  =====  ==========================
 
-The routed block has 73 registers and 558 cells without fill, 9,025 µm² of cells in a
-die of 38,748 µm² (35% utilisation). The kit has no falling-edge flip-flop, so every
-register is a ``dfrbpq_1`` behind a clock inverter, and the tree builder copies those
-inverters to the leaves (80 of them). The worst hold path at both corners is the reset
-synchroniser's shift from one stage to the next. FINE has 0.40 ns of hold slack at fast
-and 0.55 ns of setup slack at slow, from OpenSTA on the final database with its SPEF. The
-flow's steps took 197 s, most of it detailed routing, and the whole bench about 4 minutes
-on two threads.
+The routed block has 75 registers and 570 cells without fill, 9,509 µm² of cells in a
+die of 38,858 µm². The kit has no falling-edge flip-flop, so every register is a
+``dfrbpq_1`` behind a clock inverter, and the tree builder copies those inverters to the
+leaves (80 of them). On 89724b1, before the tap's settling clocks, the worst hold path at
+both corners was the reset synchroniser's shift from one stage to the next, and FINE had
+0.40 ns of hold slack at fast and 0.55 ns of setup slack at slow, from OpenSTA on the final
+database with its SPEF. These paths were not looked at again. The whole flow bench took
+1 minute 45 seconds on two threads.
+
+The RTL before the tap's settling clocks (8033f5e), which judged the first code of each
+preamp on the sample 6 ns after the change, prints failures = 312 on this bench: 192 codes
+and 24 flags are wrong, and the first code of every preamp is held three clocks, not five.
 
 With ``tests/faults/counter_wraps.patch`` applied to a copy of 89724b1 (it applies with
 an offset of one line), the code counter wraps at 0 and 15 instead of stopping with the

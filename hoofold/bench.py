@@ -169,7 +169,7 @@ def advance(time_expression):
 # trim_seq's TAP_SETTLE_CLOCKS does.
 SEARCH_READ_AFTER_EDGE = 2e-9
 SEARCH_CLOCKS = 3
-TAP_SETTLE_CLOCKS = 0
+TAP_SETTLE_CLOCKS = 2
 
 
 def search_control(setup, k):
@@ -277,8 +277,8 @@ def run_search(setup):
 # CAL_EN change on falling edges, so they are steady there.
 PIN_READ_AFTER_EDGE = 0.5e-9
 
-# Reset release and at most 9 codes for each preamp, with room for 3 cycles a code
-SEARCH_CYCLES = 8 + PREAMPS * 9 * 3
+# Reset release and at most 9 codes for each preamp, with the tap pair's settling before the first
+SEARCH_CYCLES = 8 + PREAMPS * (9 * SEARCH_CLOCKS + TAP_SETTLE_CLOCKS)
 FRAME_BITS = 41
 FRAME_CYCLES = FRAME_BITS + 2
 SEQUENCER_MODEL = ROOT / "build" / "cosim" / "trim_seq_cosim.spice"

@@ -6,8 +6,10 @@
 // register runs on the falling edge of CLK. A code put on at the falling edge t is ignored
 // on the sample at t + 2 ns, which is still settling, and judged on the sample at t + 6 ns,
 // whose FINE is registered at t + 12 ns, where the next code goes on, so each code takes
-// three clocks. After P7 the frame is shifted out on TRIM_SO and TRIM_DONE rises. With
-// TRIM_EN low the tester's TRIM drives the DACs and the sequencer waits in reset.
+// three clocks. The first code of each preamp comes with a new tap pair, which the
+// calibration path takes a few samples to reach, so it waits TAP_SETTLE_CLOCKS more. After
+// P7 the frame is shifted out on TRIM_SO and TRIM_DONE rises. With TRIM_EN low the tester's
+// TRIM drives the DACs and the sequencer waits in reset.
 //
 // TRIM_SO changes on the falling edge of CLK, so a tester samples it on the rising edge half
 // a period later.
@@ -31,6 +33,10 @@ module trim_seq (
     localparam logic [1:0] SHIFT  = 2'd2;
     localparam logic [1:0] DONE   = 2'd3;
 
+    // At cold each sample leaves about a ninth of a new tap pair's step on the hold nodes,
+    // so two more clocks pass before the first code of a preamp is judged.
+    localparam int TAP_SETTLE_CLOCKS = 2;
+
     // Reset release
     // TRIM_EN clears the sequencer at once and is let go two falling edges later, so that
     // no register leaves reset close to an edge.
@@ -48,6 +54,7 @@ module trim_seq (
     logic [1:0]  state;
     logic [2:0]  preamp;
     logic [1:0]  code_age;
+    logic [1:0]  tap_wait;
     logic        stepping;
     logic        down;
     logic [31:0] codes;
@@ -117,6 +124,7 @@ module trim_seq (
             state      <= IDLE;
             preamp     <= 3'd0;
             code_age   <= 2'd0;
+            tap_wait   <= 2'(TAP_SETTLE_CLOCKS);
             stepping   <= 1'b0;
             down       <= 1'b0;
             if_above_q <= 6'd0;
@@ -137,8 +145,11 @@ module trim_seq (
 
                 // FINE at the first edge after a change belongs to a sample taken before
                 // it, and at the second edge to the settling sample, so both are ignored.
+                // After a change of tap pair the edges of the tap's settling come first.
                 SEARCH: begin
-                    if (code_age != 2'd2) begin
+                    if (tap_wait != 2'd0) begin
+                        tap_wait <= tap_wait - 2'd1;
+                    end else if (code_age != 2'd2) begin
                         code_age   <= code_age + 2'd1;
                         if_above_q <= {stop_if_above, saturated_if_above, code_if_above};
                         if_below_q <= {stop_if_below, saturated_if_below, code_if_below};
@@ -156,7 +167,8 @@ module trim_seq (
                                 cal_en    <= 1'b0;
                                 bit_index <= 6'd0;
                             end else begin
-                                preamp <= preamp + 3'd1;
+                                preamp   <= preamp + 3'd1;
+                                tap_wait <= 2'(TAP_SETTLE_CLOCKS);
                             end
                         end
                     end

@@ -19,7 +19,10 @@ constexpr int64_t HALF = PERIOD / 2;
 constexpr int64_t STEP = 100;
 constexpr int64_t FINE_DELAY = 3900;  // slow corner
 constexpr int64_t STROBE = 2300;      // end of hold, after the sampling edge
-constexpr int64_t SETTLE = PERIOD;    // code and tap on before the sampling edge
+constexpr int64_t SETTLE = PERIOD;    // code on before the sampling edge
+constexpr int64_t TAP_SETTLE = 3 * PERIOD;  // tap pair on before the sampling edge
+constexpr int CODE_CLOCKS = 3;
+constexpr int FIRST_CODE_CLOCKS = 5;  // with the tap pair's settling
 constexpr int PREAMPS = 8;
 constexpr int FRAME_BITS = 41;
 constexpr int SEARCH_CYCLES_MAX = 400;
@@ -68,6 +71,7 @@ private:
     std::mt19937 noise;
     int64_t now = 0;
     int64_t last_change = 0;
+    int64_t last_tap_change = 0;
     std::vector<Preamp> chain;
 
     // Samples of the converter in flight
@@ -94,9 +98,9 @@ private:
 
     // FINE at the strobe of a sample. Only the observing comparator of the selected preamp
     // is modelled, every other bit is noise. The chain needs a whole clock to follow a new
-    // tap or code, so a sample taken less than one period after either moved gives the
-    // opposite of the settled decision. A sequencer that judges the settling sample then
-    // fails on every code, not just by chance.
+    // code and the calibration path three to follow a new tap pair, so a sample taken
+    // sooner after either moved gives the opposite of the settled decision. A sequencer
+    // that judges too early then fails on every code it judges so, not just by chance.
     uint32_t decide(bool settled) {
         uint32_t word = noise();
         if (!dut->cal_en) return word;
@@ -120,7 +124,8 @@ private:
         // strobe the latches start to move, so FINE is not valid there.
         if (phase == STROBE) {
             dut->fine = noise();
-            decided = decide(last_change <= now - STROBE - SETTLE);
+            decided = decide(last_change <= now - STROBE - SETTLE &&
+                             last_tap_change <= now - STROBE - TAP_SETTLE);
         }
         if (phase == FINE_DELAY) dut->fine = decided;
 
@@ -128,6 +133,7 @@ private:
         dut->clk = phase < HALF;
         dut->eval();
         const Outputs after = outputs();
+        if (after.cal_en != before.cal_en || after.cal_sel != before.cal_sel) last_tap_change = now;
         if (after != before) {
             last_change = now;
             if (phase == 0) fail(name, "an output changed on the rising edge");
@@ -187,6 +193,7 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
     int last_sel = 0;
     int last_code = 8;
     int held_since = -1;
+    int hold_clocks = FIRST_CODE_CLOCKS;
     int search_over = -1;
     int done_at = -1;
     bool start_seen = false;
@@ -197,13 +204,15 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
         const int so = dut->trim_so;
         const int sel = dut->cal_sel;
 
-        // Every code is held three clocks, each preamp starts at code 8, and codes step by one
+        // Every code is held three clocks and the first of each preamp five, each preamp starts
+        // at code 8, and codes step by one
         const int code = (dut->dac_code >> (4 * sel)) & 0xF;
         if (dut->cal_en) {
             const bool moved = sel != last_sel || code != last_code;
             if (held_since < 0 || moved) {
-                if (held_since >= 0 && edges - held_since != 3)
-                    fail(name, "a code was held " + std::to_string(edges - held_since) + " clocks");
+                if (held_since >= 0 && edges - held_since != hold_clocks)
+                    fail(name, "a code was held " + std::to_string(edges - held_since) + " clocks, not " +
+                                   std::to_string(hold_clocks));
                 if ((held_since < 0 || sel != last_sel) && code != 8)
                     fail(name, "P" + std::to_string(sel) + " started at code " + std::to_string(code));
                 if (held_since >= 0 && sel != last_sel && sel != last_sel + 1)
@@ -211,6 +220,7 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
                 if (held_since >= 0 && sel == last_sel && std::abs(code - last_code) != 1)
                     fail(name, "P" + std::to_string(sel) + " stepped from " + std::to_string(last_code) +
                                    " to " + std::to_string(code));
+                hold_clocks = held_since < 0 || sel != last_sel ? FIRST_CODE_CLOCKS : CODE_CLOCKS;
                 held_since = edges;
             }
             last_sel = sel;
@@ -218,8 +228,9 @@ void Bench::run_case(const std::string& name, const std::vector<Preamp>& preamps
         } else if (held_since >= 0 && search_over < 0) {
             search_over = edges;
             if (last_sel != 7) fail(name, "cal_en fell before P7");
-            if (edges - held_since != 3)
-                fail(name, "P7's last code was held " + std::to_string(edges - held_since) + " clocks");
+            if (edges - held_since != hold_clocks)
+                fail(name, "P7's last code was held " + std::to_string(edges - held_since) + " clocks, not " +
+                               std::to_string(hold_clocks));
         }
 
         if (!start_seen) {

@@ -114,7 +114,8 @@ slow`, and a converter bench as `python3 -m hoofold.bench residual --corner tt -
 | model | block runs of the model at the corner and seed, then 200 model draws and a 2,048-sample spectrum (`doc/model.rst`) | `linearity_yield_pct`, `sndr_db`, `sfdr_db` |
 | agreement | whole core, untrimmed: every transition bisected at the input, against the model fed from block runs of the seed's own draws | `max_error_lsb`, `resolution_lsb` |
 | sequencer_bench, sequencer_reset, sequencer_flow | trim_seq in Verilator around a model of the chain, in Icarus, and through the stock OpenROAD flow (`doc/sequencer.rst`) | `failures`, `unknown_outputs`, `route_violations`, `slack_slow_ns`, `slack_fast_ns` |
-| trim_sample (by hand) | short netlist, codes at 8: each tap pair held in trim mode for three samples, then the same level through INP and INN for two, read in mid-hold against the live tap pair | `trim_sample_judged_pK_mv` and `trim_sample_settled_pK_mv`, the trim-mode sample less the normal-mode one |
+| trim_settle | short netlist, codes at 8: CAL_EN, then each CAL_SEL, changed on a falling edge as trim_seq changes them, and each tap pair held for eight samples, read in mid-hold | `first_sample_max_mv`, the sample that trim_seq judges first after the change less the last one |
+| trim_sample (by hand) | short netlist, codes at 8: each tap pair held in trim mode for eight samples, then the same level through INP and INN for two, read in mid-hold against the live tap pair | `trim_sample_settled_pK_mv`, the settled trim-mode sample less the normal-mode one |
 | trim_cell (`signoff/trim_preamp.toml`) | the extracted trim_preamp between a preamp1 and a folder input, DC crossings at codes 0, 7, 8 and 15 and settling at 250 MS/s | `range_mv`, `step_mv`, the settling errors |
 
 The short netlist (`hoofold_chain`) keeps the four comparators at m = 0, which
@@ -124,7 +125,8 @@ the macro (`hoofold`) and the short netlist and trim_seq into `hoofold_chain_top
 the sequencer in d_cosim behind XSPICE bridges. Those decks take about twice the time
 points of the netlists without the sequencer (`doc/notes/trim-cosim-time-points.md`), so
 the residual and ramp benches of CI run trim_seq's search as written in the control
-language of their decks, with the RTL's timing of three clocks a code, and `make trim`
+language of their decks, with the RTL's timing (three clocks a code, and two more before the
+first code of each preamp), and `make trim`
 and `python3 -m hoofold.bench residual_sequencer` run the sequencer itself.
 
 The static crossings come from a transient, not from a DC analysis. The clock stops in
