@@ -183,7 +183,7 @@ Results
 -------
 
 Each bench below was run once by hand on the RTL with ``TAP_SETTLE_CLOCKS`` = 2 (commit
-COMMIT), from the project's root, in its default folder under ``build/sequencer/``. The
+58f07dd), from the project's root, in its default folder under ``build/sequencer/``. The
 slacks are in ns.
 
 ========================================  =====  ==========================
@@ -209,9 +209,9 @@ The RTL before the tap's settling clocks (8033f5e), which judged the first code 
 preamp on the sample 6 ns after the change, prints failures = 312 on this bench: 192 codes
 and 24 flags are wrong, and the first code of every preamp is held three clocks, not five.
 
-With ``tests/faults/counter_wraps.patch`` applied to a copy of 89724b1 (it applies with
-an offset of one line), the code counter wraps at 0 and 15 instead of stopping with the
-flag, and sequencer_bench prints failures = 77. The nine cases in which some preamp
+With ``tests/faults/counter_wraps.patch`` applied to a copy of the RTL of 58f07dd (it
+applies with an offset of eight lines), the code counter wraps at 0 and 15 instead of
+stopping with the flag, and sequencer_bench prints failures = 75. The nine cases in which some preamp
 saturates never finish their search, and each wrap shows as a step of 15 codes.
 
 The RTL of 36a2257, which judged each code on its settling sample, prints failures = 1074
