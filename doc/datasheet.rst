@@ -227,14 +227,15 @@ measured, VDDA and VDDD                10.98
 Trim procedure
 --------------
 
-The tester trims every part once, at any supply and temperature in range, with a clean
-CLK running:
+The tester trims every part once, at 1.2 V and 27 °C, the conditions at which the trim
+residual is measured, with a clean CLK running. The trimmed crossings move with supply and
+temperature after the trim, most at 1.08 V and 85 °C.
 
 1. Hold the input at any level and drive TRIM[31:0] to anything. Raise TRIM_EN.
 2. The sequencer takes over the calibration path. For each of P0 to P7 in turn it samples
-   that preamp's own tap pair through the same sampling switch, hold nodes and chain as in
-   conversion, searches its code from 8 and keeps the lowest code that puts the crossing at
-   or above the tap. Each judged code takes three clocks, and the first code of each preamp
+   that preamp's own tap pair through a sampling switch of the same design as the input's,
+   onto the same hold nodes and through the same chain, searches its code from 8 and keeps
+   the lowest code that puts the crossing at or above the tap. Each judged code takes three clocks, and the first code of each preamp
    two more, while the calibration path settles to the new tap pair. A whole trim takes 109
    to 277 clocks.
 3. Sample TRIM_SO on rising edges of CLK. The frame is a start bit of 1, then the 32 code
@@ -253,10 +254,12 @@ frame bit   content
 
 ``make trim CORNER=tt SEED=3`` runs this procedure in ngspice on the transistor netlist
 with the sequencer's RTL in d_cosim (Verilator), decodes the frame, writes the codes to
-the TRIM pins and measures every trimmed crossing at the input. For seed 3 at tt it read
-codes 5 6 4 8 7 8 11 8 with no flag, and the trimmed crossings lie 0.20, −0.49, 0.20,
-−0.69, 0.55, 1.92, 1.92 and 1.92 mV from their taps (schematic cells with the extracted
-trim_preamp, commit 0c43d7f).
+the TRIM pins and measures every trimmed crossing at the input. At tt without mismatch it
+read codes 7 7 7 8 8 9 8 8 with no flag, and the trimmed crossings lie 0.09, 1.66, 1.66,
+1.66, 1.66, 2.59, 1.66 and 1.66 mV from their taps, to the bisection's 0.31 mV (schematic
+cells with the extracted trim_preamp, ``make trim CORNER=tt`` on 58f07dd). The residual
+bench's search, written in the control language of its deck, gave the same codes on the
+same netlist.
 
 Plots
 -----

@@ -703,20 +703,34 @@ def trim_settle_control(setup, k):
     return lines
 
 
+def short_netlist_figures(setup, title, saves, control, name):
+    """Run a control block on the short netlist after the warm-up vectors and return its figures."""
+    body = stimulus(setup, "hoofold_chain") + f"\n.save {saves}\n"
+    control = ["set noaskquit"] + timing_vectors() + control
+    deck = setup.deck(title, body + "\n.control\n" + "\n".join(control) + "\n.endc")
+    return spice.figures(spice.run(deck, setup.folder / name, name, minutes=30))
+
+
+def printed(found, names, bench_name):
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"the {bench_name} run printed no {missing[0]}")
+    return {name: found[name] for name in names}
+
+
 def trim_settle(setup):
-    body = stimulus(setup, "hoofold_chain") + "\n.save v(xdut.xfront.hp) v(xdut.xfront.hn)\n"
-    control = ["set noaskquit"] + timing_vectors() + start_search()
+    control = start_search()
     for k in range(PREAMPS):
         control += trim_settle_control(setup, k)
-    deck = setup.deck("first judged trim-mode sample against the settled one on the short netlist",
-                      body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    found = spice.figures(spice.run(deck, setup.folder / "trim_settle", "trim_settle", minutes=30))
+    found = short_netlist_figures(setup, "first judged trim-mode sample against the settled one on the short netlist",
+                                  "v(xdut.xfront.hp) v(xdut.xfront.hn)", control, "trim_settle")
+    return trim_settle_figures(found)
+
+
+def trim_settle_figures(found):
+    """Each preamp's first judged sample less its settled one, and the largest of them either way."""
     names = [f"first_sample_p{k}_mv" for k in range(PREAMPS)]
-    missing = [name for name in names + [f"settled_sample_p{k}_mv" for k in range(PREAMPS)] if name not in found]
-    if missing:
-        raise SpiceError(f"the trim_settle run printed no {missing[0]}")
-    figures = {name: found[name] for name in names}
-    figures |= {f"settled_sample_p{k}_mv": found[f"settled_sample_p{k}_mv"] for k in range(PREAMPS)}
+    figures = printed(found, names + [f"settled_sample_p{k}_mv" for k in range(PREAMPS)], "trim_settle")
     figures["first_judged_sample"] = first_judged_sample()
     figures["first_sample_max_mv"] = max(abs(found[name]) for name in names)
     return figures
@@ -736,7 +750,7 @@ def trim_sample_control(setup, k):
     pair = f"v({core}.ta{k + 1})[length(time)-1] - v({core}.tb{k + 1})[length(time)-1]"
     lines = [f"* trim-mode and normal-mode samples of tap pair {k + 1}", f"alter vcal_en dc = {setup.vdd}"]
     lines += [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
-    for index in range(TRIM_SETTLE_SAMPLES):
+    for _ in range(TRIM_SETTLE_SAMPLES):
         lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
     lines += [f"let trim_sample = 1000*({held} - ({pair}))"]
     lines += ["alter vcal_en dc = 0", f"alter vdiff dc = {tap_mv(k) / 2000}",
@@ -750,21 +764,14 @@ def trim_sample_control(setup, k):
 
 
 def trim_sample(setup):
-    body = stimulus(setup, "hoofold_chain") + "\n.save v(xdut.xfront.hp) v(xdut.xfront.hn) " + \
-        " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9)) + "\n"
-    control = ["set noaskquit"] + timing_vectors() + start_transient()
-    for k in range(PREAMPS):
-        control += fixed_code_alters(k, 8, setup.vdd)
+    saves = "v(xdut.xfront.hp) v(xdut.xfront.hn) " + " ".join(f"v(xdut.xfront.ta{tap}) v(xdut.xfront.tb{tap})" for tap in range(1, 9))
+    control = start_transient()
     for k in range(PREAMPS):
         control += trim_sample_control(setup, k)
-    deck = setup.deck("trim-mode sample against normal-mode sample on the short netlist",
-                      body + "\n.control\n" + "\n".join(control) + "\n.endc")
-    found = spice.figures(spice.run(deck, setup.folder / "trim_sample", "trim_sample", minutes=60))
+    found = short_netlist_figures(setup, "trim-mode sample against normal-mode sample on the short netlist", saves,
+                                  control, "trim_sample")
     names = [f"trim_sample_settled_p{k}_mv" for k in range(PREAMPS)]
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SpiceError(f"the trim_sample run printed no {missing[0]}")
-    figures = {name: found[name] for name in names}
+    figures = printed(found, names, "trim_sample")
     figures["trim_sample_settled_max_mv"] = max(abs(found[name]) for name in names)
     return figures
 

@@ -56,3 +56,24 @@ def test_first_judged_sample_is_the_one_the_search_reads():
     read = (bench.SEARCH_CLOCKS + bench.TAP_SETTLE_CLOCKS) * bench.PERIOD
     sample = read - 1.5 * bench.PERIOD
     assert bench.first_judged_sample() == round((sample - bench.PERIOD / 2) / bench.PERIOD)
+
+
+def settle_run(first):
+    found = {f"first_sample_p{k}_mv": value for k, value in enumerate(first)}
+    return found | {f"settled_sample_p{k}_mv": -350.0 + 100 * k for k in range(bench.PREAMPS)}
+
+
+@pytest.mark.parametrize("first, worst", [([0.1, -0.6, 0.2, 0, 0, 0, 0, 0.3], 0.6),
+                                          ([0.1, 0.6, -0.2, 0, 0, 0, 0, -0.3], 0.6),
+                                          ([0.89, -0.32, -0.52, -0.55, -0.61, -0.47, -0.39, -0.17], 0.89)])
+def test_trim_settle_takes_the_largest_either_way(first, worst):
+    figures = bench.trim_settle_figures(settle_run(first))
+    assert figures["first_sample_max_mv"] == pytest.approx(worst)
+    assert figures["first_judged_sample"] == 1 + bench.TAP_SETTLE_CLOCKS
+
+
+def test_trim_settle_missing_figure_fails():
+    found = settle_run([0.1] * bench.PREAMPS)
+    del found["first_sample_p5_mv"]
+    with pytest.raises(bench.SpiceError):
+        bench.trim_settle_figures(found)
