@@ -3,9 +3,12 @@
 hoofold is a 6-bit, 250 MS/s folding and interpolating ADC hard macro on IHP SG13G2
 for the read channel of an optical-disc controller. A bootstrapped track-and-hold
 drives ten first preamps against a dual reference ladder. In trim mode it samples a
-calibration tap through a second, identical bootstrapped switch on the same hold nodes
-and clock phase, so every trim decision is made on a sample taken as in conversion. Each first preamp feeds a
-second preamp whose zero crossing is trimmed in production by a differential 4-bit
+calibration tap through a second bootstrapped switch of the same design, onto the same
+hold nodes and in the same clock phase, so the trim sees the hold nodes and the chain as
+conversion does. The two paths do not give equal samples of one level, though. At slow
+and cold they differ by up to 3.47 mV at P0 and P7 (`benches/model/hold_trim.sp`,
+hold_trim_mode in `signoff/pending`). Each first preamp feeds a second preamp whose zero
+crossing is trimmed in production by a differential 4-bit
 current DAC in its tail. Four folders at folding rate 2 drive a resistive ring that
 interpolates by 8 onto 32 StrongARM comparators, and a coarse comparator splits the
 two ends of the circular fine code. The read-channel DSP encodes the 33 bits, and
