@@ -76,7 +76,7 @@ on at the falling edge t:
 ============  ==========================================================================
 time          event
 ============  ==========================================================================
-t             code, and for a new preamp cal_sel, goes on as the track phase starts
+t             code goes on
 t + 2 ns      settling sample, whose decision is never used
 t + 4 ns      FINE of the sample taken before t is ignored
 t + 6 ns      the sample that judges the code is taken
@@ -113,7 +113,8 @@ t + 20 ns     FINE is registered and the next code goes on
 The ``trim_settle`` bench (``python3 -m hoofold.bench trim_settle``) holds the held
 difference of the judged sample to within 0.5 mV of the settled one at every corner. On
 the short netlist without mismatch it gave 0.003 mV at tt, 0.149 mV at slow, 0.286 mV at
-cold and 0.010 mV at fast, all on P0 after cal_en rises (runs ``build/bench/trim_settle-CORNER``).
+cold and 0.010 mV at fast, all on P0 after cal_en rises (runs ``build/bench/trim_settle-CORNER``
+on 58f07dd).
 
 Frame
 -----
