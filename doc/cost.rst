@@ -39,7 +39,8 @@ Integration
      - ``benches/model/*.sp``
    * - trim_settle
      - the converter's settings; 68 cycles of the short netlist, 3.9 to 4.3 minutes of CPU a
-       corner (tt, slow, cold and fast side by side with three other runs)
+       corner by hand (tt, slow, cold and fast side by side with three other runs) and 5.9 to
+       6.6 minutes of wall time a corner in the CI run on c2ce494
      - ``trim_settle_control`` in ``hoofold/bench.py``
    * - trim_sample (by hand)
      - the converter's settings; 92 cycles of the short netlist (not timed since it went
@@ -162,10 +163,10 @@ minutes). front_static takes about 60 s (two 402 ns sweeps) and the others under
 The whole run
 -------------
 
-``.ci/run`` ran whole four times, each in a fresh clone with an empty HOME on this
-8-core machine. signoff hands the runs of ``signoff/hoofold.toml`` to eight workers in
-the order of the rows: the four ramps, the 20 residual seeds, the four trim ranges and
-the power run.
+``.ci/run`` ran whole six times, each in a fresh clone with an empty HOME on an 8-core
+machine. signoff hands the runs of ``signoff/hoofold.toml`` to eight workers in the order
+of the rows: the four ramps, the 20 residual seeds, the four trim ranges, the power run,
+the model and agreement runs, the sequencer benches and the four trim_settle runs.
 
 .. list-table::
    :header-rows: 1
@@ -212,6 +213,15 @@ the power run.
      - 46,847 s
      - 5,877 s
      - 454 s
+   * - c2ce494
+     - trim_seq's two clocks for a new tap pair in every search, the trim_settle row at
+       four corners; passed (hoofold SIGNOFF OPEN, trim_preamp SIGNOFF PASS). Nothing else
+       ran on the machine, and the CPU is user and system time of the whole machine from
+       ``/proc/stat``
+     - 55 min 47 s
+     - 25,080 s
+     - 3,141 s
+     - 182 s
 
 Wall times in the run on baef20c, from the start of the spec check:
 
@@ -245,6 +255,14 @@ In the run on 166a3f2 the ramps took 38 to 40 minutes, the residual seeds 20.5 m
 average (24,578 s of wall time over the 20), the agreement seeds 29 and 22 minutes, the power run
 16 minutes and each model run 12 minutes. The fault check took 454 s, because it now runs the
 model bench at slow twice for the planted comparator fault.
+
+In the run on c2ce494 the ramps took 21 to 23 minutes, the residual seeds 7.5 to 16.6 minutes
+(10.9 minutes on average), the agreement seeds 14.5 and 12.5 minutes, the power run 7 minutes,
+each model run 5 minutes, the sequencer flow 3 minutes and each trim_settle run 5.9 to 6.6
+minutes, from the times of each run folder's files. Every bench did the same work as on
+166a3f2 but for the 16 cycles of tap settling in each search and the trim_settle runs, so the
+halved times come from the machine, which ran the earlier runs with other work beside them or
+on slower cores; which of the two was not found out.
 
 On baef20c, the four ramps and the 20 residual seeds were 90% of the CPU, and the machine stays full
 until the last residual seeds, so the run takes about its CPU time over eight. The

@@ -73,7 +73,7 @@ Performance
 
 Every row of the two sign-off configurations is below, with its limit, the figure at each
 corner it is judged at and the source. Transistor figures are ngspice 45 runs of the
-schematic cells with the drawn trim_preamp's extraction, from the CI run on commit 166a3f2.
+schematic cells with the drawn trim_preamp's extraction, from the CI run on commit c2ce494.
 Model figures come from the Python model fed by block runs at the same corner, in the same
 run.
 The margin is taken from the worst corner or seed.
@@ -181,11 +181,19 @@ The margin is taken from the worst corner or seed.
    * - sequencer route violations, slack with 5% derate
      - 0, ≥ 0 ns
      - 0
-     - 0.236 ns
+     - 0.231 ns
      -
-     - 0.070 ns
-     - 0.070 ns
+     - 0.069 ns
+     - 0.069 ns
      - stock flow (slow and fast Liberty)
+   * - first judged trim-mode sample after a tap change, less the settled one
+     - ≤ 0.5 mV
+     - 0.003 mV
+     - 0.149 mV
+     - 0.286 mV
+     - 0.010 mV
+     - 0.214 mV
+     - transistors
    * - DRC errors and LVS of trim_preamp
      - 0, match
      - 0, match
@@ -198,8 +206,8 @@ The margin is taken from the worst corner or seed.
 At tt the transistors' own 64-sample record at 121 MHz gives 34.89 dB of SNDR and 41.93 dB
 of SFDR (power bench, every code at 8, no mismatch). Before the hold switch was fingered
 (26fe5b0) it gave 37.37 and 46.67 dB, and 13 of the 64 codes now differ by one LSB. The
-ramps' DNL and INL are −0.329 and +0.366 LSB at tt, −0.333 and +0.355 at slow, +0.353 and
-−0.526 at cold and +0.343 and +0.516 at fast. The narrow codes beside each trimmed crossing
+ramps' DNL and INL are +0.343 and +0.446 LSB at tt, −0.333 and +0.367 at slow, +0.343 and
++0.558 at cold and +0.343 and +0.516 at fast. The narrow codes beside each trimmed crossing
 get exactly three samples at every corner (ring_kickback in ``signoff/pending``). The
 linearity and agreement rows are missed because of the comparator's offset and its behaviour
 on the ring. These rows stand in ``signoff/pending`` with their notes.
@@ -208,7 +216,7 @@ Power by block
 --------------
 
 The power bench at tt converts a full-scale 121 MHz sine on the whole transistor netlist
-and averages the supplies over 64 samples (CI run on 166a3f2, as on ce73a1a): 8.74 mW from VDDA and 2.24 mW
+and averages the supplies over 64 samples (CI run on c2ce494, as on 166a3f2): 8.74 mW from VDDA and 2.24 mW
 from VDDD, 10.98 mW in all against the specification's 12 mW. The reference ladder draws
 about 1 mA a string from REFT and is not counted. The bench does not split the supplies by
 block, so the split below is the plan's budget from each block's bias current, given only

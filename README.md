@@ -32,7 +32,7 @@ and the design review of the plan, with the run behind each finding, is in
 
 ## Results
 
-The figures below are from the CI run on commit 166a3f2 (`.ci/run` on a fresh clone with an
+The figures below are from the CI run on commit c2ce494 (`.ci/run` on a fresh clone with an
 empty HOME, this machine's 8 cores), unless a row names another run. The transistor rows
 simulate schematic cells with the drawn trim_preamp's extraction in every converter bench
 (trim_range_drawn is on the extraction alone), the model rows come from the Python model fed by
@@ -41,8 +41,9 @@ The limits are the specification's.
 
 | row | limit | tt | slow | cold | fast | source |
 |---|---|---|---|---|---|---|
-| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL −0.329, INL +0.366 LSB) | 3 (DNL −0.333, INL +0.355 LSB) | 3 (DNL +0.353, INL −0.526 LSB) | 3 (DNL +0.343, INL +0.516 LSB) | transistors |
+| codes_typical and codes_corners: fewest hits in any code, 250 MS/s ramp, trimmed | at least 3 | 3 (DNL +0.343, INL +0.446 LSB) | 3 (DNL −0.333, INL +0.367 LSB) | 3 (DNL +0.343, INL +0.558 LSB) | 3 (DNL +0.343, INL +0.516 LSB) | transistors |
 | trim_residual: largest input-referred crossing error after trim, 20 seeds | at most 4 mV | 3.81 mV (seed 14; the other 19 seeds 2.28 to 3.53 mV) | | | | transistors |
+| trim_settle: first judged trim-mode sample after a change of tap pair, less the settled one | at most 0.5 mV | 0.003 mV | 0.149 mV | 0.286 mV | 0.010 mV | transistors |
 | trim_range: smaller side of the smallest preamp | at least 15 mV | 21.19 mV | 28.81 mV | 18.11 mV | 20.39 mV | transistors |
 | trim_range_drawn: the same on the drawn cell alone | at least 15 mV | 24.20 mV | 33.08 mV | 19.24 mV | 22.82 mV | extracted cell |
 | power: supply power, ladder aside | at most 12 mW | 10.98 mW | | | | transistors |
@@ -52,19 +53,18 @@ The limits are the specification's.
 | model_agreement: untrimmed transition levels, model against transistors | at most 0.15 LSB | **0.41 and 0.43 LSB** (seeds 1 and 2, resolution 0.028 LSB) | | | | model and transistors |
 | offset_sigma (stretch): untrimmed crossing rms | below 3 mV | 4.23 mV (mean of seeds 1 to 20) | | | | transistors |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | | | logic |
-| sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 0 violations, slack ≥ 0 | 0 violations, 0.236 ns at slow and 0.070 ns at fast | | | | stock flow |
+| sequencer_route, sequencer_slack_slow, sequencer_slack_fast | 0 violations, slack ≥ 0 | 0 violations, 0.231 ns at slow and 0.069 ns at fast | | | | stock flow |
 
-The CI run on 166a3f2 took 106 minutes 35 seconds and 46,847 s of user CPU, and it exited 0.
-hoofold gave SIGNOFF OPEN (spec check 5,877 s, with linearity_yield and model_agreement open in
-`signoff/pending`; faults 3 of 3 caught, 454 s). trim_preamp gave SIGNOFF PASS, and pytest gave
-103 passed. The run before it, on 26fe5b0, failed trim_residual at 4.31 mV on seed 16.
+The CI run on c2ce494 took 55 minutes 47 seconds and 25,080 s of CPU (user and system
+time of the whole machine over the run), and it exited 0. hoofold gave SIGNOFF OPEN (spec check
+3,141 s, with linearity_yield and model_agreement open in `signoff/pending`; faults 3 of 3
+caught, 182 s). trim_preamp gave SIGNOFF PASS, and pytest gave 111 passed.
 
-That miss came from the two sampling paths of track_hold. The main switches' length mismatch
-and a gain error of the calibration path put the trim-mode sample of a tap up to 2.3 mV from the
-normal-mode sample of the same level. The switches are now eight fingers, and the calibration
-cross caps are 6.8 fF (`doc/notes/hold-switch-length-mismatch.md`). That change drew every
-device anew, so the seeds, the agreement figures and offset_sigma above are new draws. The tracking
-time constant also rose by about 10% (hold_tau_fingers in `signoff/pending`).
+The main hold switches are eight fingers each and the calibration cross caps 6.8 fF, so that
+the trim-mode sample of a tap follows the normal-mode sample of the same level under mismatch
+(`doc/notes/hold-switch-length-mismatch.md`). trim_seq judges the first code of each preamp
+only once the calibration path has settled to the new tap pair, two clocks later than the
+other codes (`doc/notes/trim-first-sample-settling.md`).
 
 The static ring error of the front without mismatch (`make static`) is +0.095/−0.089 LSB of
 INL at tt, +0.159/−0.162 at slow, +0.148/−0.149 at cold and +0.085/−0.104 at fast. The trimmed preamp is
