@@ -362,8 +362,8 @@ it (V). Each finding below names the run that covers it in this cut.
        −0.292% at slow and −0.174% at cold. Met. No preamp saturated in the residual run
        at tt, seed 1, on this track_hold.
    * - T1
-     - trim_seq judged each preamp's first code 6 ns after CAL_EN or CAL_SEL changed. At cold
-       that sample lay up to 20 mV from the settled one, and two tt draws kept P0 one code high.
+     - Each preamp's first code was judged 6 ns after its tap pair changed, up to 20 mV from
+       settled at cold.
      - high
-     - trim_seq waits two more clocks for a new tap pair.
-     - The trim_settle row, at every corner (``doc/sequencer.rst``).
+     - Two more clocks for a new tap pair.
+     - trim_settle row at every corner.
