@@ -113,8 +113,9 @@ t + 20 ns     FINE is registered and the next code goes on
 The ``trim_settle`` bench (``python3 -m hoofold.bench trim_settle``) holds the held
 difference of the judged sample to within 0.5 mV of the settled one at every corner. On
 the short netlist without mismatch it gave 0.003 mV at tt, 0.149 mV at slow, 0.286 mV at
-cold and 0.010 mV at fast, all on P0 after cal_en rises (runs ``build/bench/trim_settle-CORNER``
-on 58f07dd).
+cold and 0.010 mV at fast, largest on P0 after cal_en rises at slow and cold and on P7 at tt
+and fast (runs ``build/bench/trim_settle-CORNER`` on 58f07dd, and the same in the CI run on
+c2ce494).
 
 Frame
 -----

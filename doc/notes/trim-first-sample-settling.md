@@ -44,7 +44,7 @@ three clocks of the first code, so that code is judged on the sample taken 14 ns
 change. The benches' search follows the same timing (`TAP_SETTLE_CLOCKS` in
 `hoofold/bench.py`, checked against the RTL by `tests/test_search_timing.py`), and
 `trim_settle` is a row at every corner against 0.5 mV. With the wait it gave 0.003 mV at
-tt, 0.149 mV at slow, 0.286 mV at cold and 0.010 mV at fast (P0 the largest at each).
+tt, 0.149 mV at slow, 0.286 mV at cold and 0.010 mV at fast (largest on P0 at slow and cold, on P7 at tt and fast).
 
 A whole trim takes 16 clocks more (109 to 277). The benches' searches take 16 cycles more
 each, about 100 s of CPU on the short netlist, for the 20 residual seeds and four ramps.
