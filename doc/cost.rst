@@ -43,8 +43,8 @@ Integration
        6.6 minutes of wall time a corner in the CI run on c2ce494
      - ``trim_settle_control`` in ``hoofold/bench.py``
    * - trim_sample (by hand)
-     - the converter's settings; 92 cycles of the short netlist (not timed since it went
-       from three trim-mode samples a tap pair to eight)
+     - the converter's settings; 92 cycles of the short netlist, 4.0 minutes of CPU at tt
+       with nothing else running (run on 68c5e67)
      - ``trim_sample_control`` in ``hoofold/bench.py``
    * - trim_seq in d_cosim (make trim, residual_sequencer)
      - the converter's settings; bridges and the model with 10 ps delays
