@@ -24,7 +24,8 @@ and compared against ten reference levels by the first preamps. Each trimmed sec
 has a differential 4-bit current DAC in its tail, which moves its zero crossing in 15 steps
 of 3.14 mV on average at tt. Over the corners the mean step runs from 2.50 mV at cold through
 2.98 mV at fast to 4.16 mV at slow (the range from code 0 to 15 over 15, mean of the eight
-preamps, trim_range in the CI run on c2ce494). Four folders at folding rate 2 combine the
+preamps, trim_range on schematic cells with the extracted trim_preamp in the CI run on
+c2ce494). Four folders at folding rate 2 combine the
 preamps, and a resistive ring interpolates by 8 between the folder outputs onto 32
 StrongARM comparators. The coarse comparator only tells the two ends of the circular fine
 code apart, so its offset never moves a code.

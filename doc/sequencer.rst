@@ -94,8 +94,11 @@ the FINE bit just selects between them at t + 12 ns.
 The first code of every preamp goes on together with cal_sel (and for P0, cal_en), and the
 calibration path needs several samples to follow a new tap pair. The select switch of the
 new tap is only just closed when the track phase begins, and through it the hold nodes
-close about eight ninths of the step left on each sample at slow and cold, so a step of
-100 mV between tap pairs still leaves about 9 mV on the sample at t + 6 ns at cold. The
+close about eight ninths of the step left on each sample at cold. A step of 100 mV between
+tap pairs still leaves 9.50 mV on the sample at t + 6 ns at cold and 0.14 mV on the one at
+t + 14 ns (P1, trim_settle without and with the two clocks, runs
+``build/bench/trim_settle-cold-before`` and ``build/bench/trim_settle-cold``, schematic cells
+with the extracted trim_preamp). The
 sequencer therefore waits ``TAP_SETTLE_CLOCKS`` = 2 clocks before that code's three, judges
 it on the sample at t + 14 ns and registers the decision at t + 20 ns.
 
@@ -112,7 +115,7 @@ t + 20 ns     FINE is registered and the next code goes on
 
 The ``trim_settle`` bench (``python3 -m hoofold.bench trim_settle``) holds the held
 difference of the judged sample to within 0.5 mV of the settled one at every corner. On
-the short netlist without mismatch it gave 0.003 mV at tt, 0.149 mV at slow, 0.286 mV at
+the short netlist without mismatch (schematic cells with the extracted trim_preamp) it gave 0.003 mV at tt, 0.149 mV at slow, 0.286 mV at
 cold and 0.010 mV at fast, largest on P0 after cal_en rises at slow and cold and on P7 at tt
 and fast (runs ``build/bench/trim_settle-CORNER`` on 58f07dd, and the same in the CI run on
 c2ce494).

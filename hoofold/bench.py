@@ -158,6 +158,11 @@ def fixed_code_alters(k, code, vdd):
     return [f"alter vtrim{4 * k + b} dc = {vdd if code >> b & 1 else 0}" for b in range(4)]
 
 
+def select_tap(setup, k):
+    """Control lines that put CAL_SEL on tap pair k + 1."""
+    return [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
+
+
 def advance(time_expression):
     return [f"let until = {time_expression}", "delete all", "stop when time > $&until", "resume"]
 
@@ -179,8 +184,7 @@ def search_control(setup, k):
     vdd = setup.vdd
     comparator = observing_comparator(k)
     above = f"1 - bit" if rising(k) else "bit"
-    lines = [f"* search of P{k}", "alter vcal_en dc = " + str(vdd)]
-    lines += [f"alter vcal_sel{b} dc = {vdd if k >> b & 1 else 0}" for b in range(3)]
+    lines = [f"* search of P{k}", "alter vcal_en dc = " + str(vdd)] + select_tap(setup, k)
     lines += ["let code = 8", "let direction = 0", "let done = 0", "let flag = 0", "let steps = 0",
               f"let edge = edge + {TAP_SETTLE_CLOCKS}*period", "while done eq 0"]
     lines += ["  " + line for line in code_alters(k, "code", vdd)]
@@ -232,14 +236,15 @@ def timing_vectors():
     return [f"let period = {PERIOD}", f"let edge = {FIRST_EDGE + WARMUP_CYCLES * PERIOD}"]
 
 
-def start_transient():
-    return ["stop when time > $&edge", tran(FIRST_EDGE + 400 * PERIOD)]
+def start_transient(after_edge=None):
+    """The transient up to the rising edge after the warm-up, or after_edge seconds past it."""
+    until = "edge" if after_edge is None else f"edge + {after_edge}"
+    return [f"let until = {until}", "stop when time > $&until", tran(FIRST_EDGE + 400 * PERIOD)]
 
 
 def start_search():
-    """The transient up to the falling edge after the warm-up, where trim_seq puts CAL_EN and
-    P0's first code on."""
-    return [f"let until = edge + {SEARCH_READ_AFTER_EDGE}", "stop when time > $&until", tran(FIRST_EDGE + 400 * PERIOD)]
+    """Up to the falling edge after the warm-up, where trim_seq puts CAL_EN and P0's first code on."""
+    return start_transient(SEARCH_READ_AFTER_EDGE)
 
 
 def searches(setup):
@@ -692,7 +697,7 @@ def trim_settle_control(setup, k):
     held = f"1000*(v({core}.hp)[length(time)-1] - v({core}.hn)[length(time)-1])"
     lines = [f"* tap pair {k + 1} from a falling edge"]
     lines += [f"alter vcal_en dc = {setup.vdd}"] if k == 0 else []
-    lines += [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
+    lines += select_tap(setup, k)
     for index in range(TRIM_SETTLE_SAMPLES):
         lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
         lines += [f"let held_s{index} = {held}"]
@@ -749,7 +754,7 @@ def trim_sample_control(setup, k):
     held = f"v({core}.hp)[length(time)-1] - v({core}.hn)[length(time)-1]"
     pair = f"v({core}.ta{k + 1})[length(time)-1] - v({core}.tb{k + 1})[length(time)-1]"
     lines = [f"* trim-mode and normal-mode samples of tap pair {k + 1}", f"alter vcal_en dc = {setup.vdd}"]
-    lines += [f"alter vcal_sel{b} dc = {setup.vdd if k >> b & 1 else 0}" for b in range(3)]
+    lines += select_tap(setup, k)
     for _ in range(TRIM_SETTLE_SAMPLES):
         lines += ["let edge = edge + period"] + advance(f"edge + {SAMPLE_PROBE_AFTER_EDGE}")
     lines += [f"let trim_sample = 1000*({held} - ({pair}))"]

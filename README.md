@@ -6,8 +6,9 @@ drives ten first preamps against a dual reference ladder. In trim mode it sample
 calibration tap through a second bootstrapped switch of the same design, onto the same
 hold nodes and in the same clock phase, so the trim sees the hold nodes and the chain as
 conversion does. The two paths do not give equal samples of one level, though. At slow
-and cold they differ by up to 3.47 mV at P0 and P7 (`benches/model/hold_trim.sp`,
-hold_trim_mode in `signoff/pending`). Each first preamp feeds a second preamp whose zero
+they differ by −3.14 mV at P0 and +3.47 mV at P7 (`benches/model/hold_trim.sp` on the
+schematic, the model bench of the CI run on c2ce494), and by as much at cold
+(hold_trim_mode in `signoff/pending`). Each first preamp feeds a second preamp whose zero
 crossing is trimmed in production by a differential 4-bit
 current DAC in its tail. Four folders at folding rate 2 drive a resistive ring that
 interpolates by 8 onto 32 StrongARM comparators, and a coarse comparator splits the

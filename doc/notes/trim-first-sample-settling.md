@@ -10,8 +10,8 @@ trim_seq meets.
 
 The `trim_settle` bench changes CAL_EN and CAL_SEL on falling edges as trim_seq does and
 compares the held difference of the first judged sample of each tap pair with the last of
-eight. With the first code judged 6 ns after the change (the bench of 8033f5e, short netlist,
-codes at 8, no mismatch; at slow and cold the same bench with its `TAP_SETTLE_CLOCKS` set to
+eight. With the first code judged 6 ns after the change (the bench of 8033f5e, short netlist
+of schematic cells with the extracted trim_preamp, codes at 8, no mismatch; at slow and cold the same bench with its `TAP_SETTLE_CLOCKS` set to
 0), the first sample lay from the settled one by:
 
 | corner | P0 (CAL_EN rises) | P1 to P7 (CAL_SEL changes) | run |
@@ -44,7 +44,8 @@ three clocks of the first code, so that code is judged on the sample taken 14 ns
 change. The benches' search follows the same timing (`TAP_SETTLE_CLOCKS` in
 `hoofold/bench.py`, checked against the RTL by `tests/test_search_timing.py`), and
 `trim_settle` is a row at every corner against 0.5 mV. With the wait it gave 0.003 mV at
-tt, 0.149 mV at slow, 0.286 mV at cold and 0.010 mV at fast (largest on P0 at slow and cold, on P7 at tt and fast).
+tt, 0.149 mV at slow, 0.286 mV at cold and 0.010 mV at fast (largest on P0 at slow and cold, on P7 at tt and fast;
+runs build/bench/trim_settle-CORNER on 58f07dd, and the same in the CI run on c2ce494).
 
 A whole trim takes 16 clocks more (109 to 277). The benches' searches take 16 cycles more
 each, about 100 s of CPU on the short netlist, for the 20 residual seeds and four ramps.
